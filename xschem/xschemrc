@@ -1,0 +1,8 @@
+# ---------------------------------------------------------------------------
+# xschemrc: nest-boost schematics on the SKY130 kit
+# ---------------------------------------------------------------------------
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
+
+# leaves netlist as subcircuits
+set top_is_subckt 1
