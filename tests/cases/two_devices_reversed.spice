@@ -1,0 +1,4 @@
+* the same two devices in the other order
+xhigh c d d d sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1
+xlow a b b b sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1
+.end
