@@ -172,7 +172,7 @@ C {devices/lab_pin.sym} 340 -1110 0 0 {name=l22c sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 -1140 0 0 {name=l22b sig_type=std_logic lab=VSS}
 T {speed-up: C1 x 2.4M = (C2 + comparator input) x 0.6M, so the tap follows
 VOUT steps at 1/5 at once instead of with a 480k time constant} 240 -940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -840 0 0 {name=C1 model=cap_mim_m3_1 W=5.7 L=5.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -840 0 0 {name=C1 model=cap_mim_m3_1 W=6.4 L=6.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 -870 0 0 {name=l30 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 240 -810 0 0 {name=l31 sig_type=std_logic lab=TAP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -840 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
