@@ -38,3 +38,16 @@ for as long as the rail was off, against the plan's stop with both phases
 low. A res_high_po and MIM timer cuts PH2 once PCLK has been low for about
 100 ns (stop_ns, 98 to 106 ns over the three corners). A running PCLK is low
 for 50 ns only and never trips it.
+
+3 Comparator
+============
+
+3.1 Slow ramp response with cross-coupled loads
+-----------------------------------------------
+
+The first comparator took its hysteresis from a cross-coupled PMOS pair
+1.12 times the size of the diode loads. It gave 9.2 mV of hysteresis and
+257 ns on the 48 uV/ns ramp at tt (comparator bench), because positive
+feedback at a ratio near one regenerates slowly. Plain pfet_01v8_lvt diode
+loads with a 0.1 uA sink steered by OUT onto the winning side gave 5.1 mV and
+25 ns.
