@@ -1,0 +1,18 @@
+// ---------------------------------------------------------------------------
+// nb_clock_gate.sv: latch-based clock gate for simulation
+// ---------------------------------------------------------------------------
+module nb_clock_gate (
+    input  logic CLK,
+    input  logic GATE,
+    output logic GCLK
+);
+
+    logic enable;
+
+    always_latch
+        if (!CLK)
+            enable = GATE;
+
+    assign GCLK = CLK & enable;
+
+endmodule
