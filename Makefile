@@ -13,9 +13,9 @@ STD_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists saves test test-stress signoff pending rail clean
+.PHONY: all netlists kit-cells saves test test-stress signoff pending rail clean
 
-all: netlists seq $(BUILD)/rail_saves.spice
+all: netlists seq kit-cells $(BUILD)/rail_saves.spice
 
 include rtl/nb_seq.mk
 
@@ -30,6 +30,10 @@ $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xsch
 	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@
+
+# Every kit cell in a bench must be simulated from its extracted layout
+kit-cells: $(BUILD)/seq/nb_seq.spice
+	$(TCLSH) tools/kit_cells.tcl $(CONFIG) $< $(wildcard benches/*.spice)
 
 # ---------------------------------------------------------------------------
 # Rail bench save list

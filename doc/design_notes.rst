@@ -51,3 +51,26 @@ The first comparator took its hysteresis from a cross-coupled PMOS pair
 feedback at a ratio near one regenerates slowly. Plain pfet_01v8_lvt diode
 loads with a 0.1 uA sink steered by OUT onto the winning side gave 5.1 mV and
 25 ns.
+
+4 Sequencer
+===========
+
+4.1 Tail length that moved with the time step
+---------------------------------------------
+
+The 32-cycle exit tail of the transistor-level sequencer ran 31, 32, 34 or
+40 cycles depending on the transient's step and tolerance (a standalone
+sequencer deck at tt, 12.2 us), and a 0.5 ns maximum step, which gave the
+right count, cost about 50 s of CPU per simulated microsecond. The kit's SPICE
+cell netlists carry no junction areas, so the flops' inner nodes held almost
+no charge. Every kit cell is now simulated from its own layout extracted with
+capacitance (a [[cell]] entry with parasitics = "c" for each), which gave
+exactly 32 cycles with a 10 ns maximum step in 160 s for 12.2 us.
+
+4.2 Short EN pulse stopping the clock
+-------------------------------------
+
+With busy taken from the state alone, a pulse caught by the first
+synchroniser flop left it set with the clock stopped (61 failures in an RTL
+sweep of 9 pulse widths by 15 phases in Icarus). Both synchroniser flops are
+now part of busy, and the same sweep passes.
