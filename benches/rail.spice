@@ -35,7 +35,7 @@ vmark_load mark_load 0 {iload}
 
 xnb vdd vss clk rst_n en vref pdis vout ready nest_boost
 
-.tran 0.5n {ten+45u}
+.tran 10n {ten+45u}
 
 * Saved nets: figures, then every 5 V device terminal for the stress routine
 .save v(vout) v(vdd) v(vdd_src) v(en) v(ready) i(vsupply) i(vmeter) v(mark_en)

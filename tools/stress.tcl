@@ -61,7 +61,7 @@ proc stress::cards {path} {
         set line [string trimright $line "\r"]
         set trimmed [string trim $line]
         if {$trimmed eq "" || [string index $trimmed 0] eq "*"} { continue }
-        regsub {\s[$;].*$} $trimmed "" trimmed
+        regsub {\s(\$\s|;).*$} $trimmed "" trimmed
         if {[string index $trimmed 0] eq "+"} {
             if {[llength $cards] == 0} {
                 error "continuation line with nothing to continue in $path"
