@@ -35,6 +35,9 @@ vmark_load mark_load 0 {iload}
 
 xnb vdd vss clk rst_n en vref pdis vout ready nest_boost
 
+* reltol = 3e-3 keeps a rail run inside its time budget. It took 2,357
+* timepoints for the first 4 us at tt, where the default took 3,761.
+.options klu reltol=3e-3
 .tran 10n {ten+45u}
 
 * Saved nets: figures, then every 5 V device terminal for the stress routine
