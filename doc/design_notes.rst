@@ -74,3 +74,72 @@ With busy taken from the state alone, a pulse caught by the first
 synchroniser flop left it set with the clock stopped (61 failures in an RTL
 sweep of 9 pulse widths by 15 phases in Icarus). Both synchroniser flops are
 now part of busy, and the same sweep passes.
+
+5 Pump core
+===========
+
+5.1 Well diodes at their drawn area
+-----------------------------------
+
+The kit's pw2dn and ps2dn models carry a series resistance of 900e-12 ohm
+divided by the area in um2, so a 200 um2 p-well got 4.5 pOhm. Its inner node
+made the standby operating point of one stage draw 72 uA of rounding current
+from VIN and left the gate latch in a false state, and 100 ns of standby took
+over 300 s. Each well diode now keeps its capacitance (about 98 fF for the
+pair's p-well) with an area of 1e-9 um2 and the area part folded into an
+equivalent perimeter. The stage then draws 26 pA in standby. The area part of
+the saturation current is left out by this, so a forward-biased well conducts
+less in simulation than in silicon. That is listed on signoff/pending.
+
+5.2 Forward-biased wells stop the run
+-------------------------------------
+
+Every kit level-3 diode with a perimeter stalls ngspice ("timestep too
+small") once forward-biased by about 0.27 V. With a 0.8 pF capacitor on W and
+wider pump PMOS, V(k-1) led W by 0.36 V at the first clock edge and the run
+stopped at 0.545 us. W lost its capacitor, the deep n-well was sized to the
+NMOS pair (15 x 10 um) and the well-bias devices MWA and MWB became 6 um wide.
+The worst V(k-1) - W is now 0.24 V (stage 4, first edge, tt). A forward-biased
+well therefore ends a run rather than passing unseen.
+
+5.3 Floating n-well in standby
+------------------------------
+
+With every node at VDD the bulk-biasing PMOS were all off, W had no DC path
+and the operating point did not converge. MWG ties W to the stage output
+while the switch gate is low (standby and exit).
+
+5.4 Switch gates held low at enable
+-----------------------------------
+
+With a long-L latch (two 0.42/20 PMOS in series) the switch gate stayed near
+0 V for 200 ns after PRE_N fell, every stage was shorted at the first clock
+edges and VOUT crawled. MPA (0.42/1) now lifts the gate to W within about
+10 ns, and CLOSE kicks GB up through a 4 x 4 um MIM so that MPA is off while
+the 2 uA ladder pulls the gate down in the exit.
+
+5.5 Ladder node floating up
+---------------------------
+
+The cascode p-well sat over a deep n-well on W, whose reverse leakage charged
+the ladder node until MNE of stage 4 saw 5.5 V from drain to source. The
+cascode p-wells now sit over a deep n-well on CAS, so the node stays below
+CAS + 0.3 V and MNE sees 4.08 V at most (tt).
+
+5.6 Stage-4 well forward-biased in the exit
+-------------------------------------------
+
+The output switch pulled VOUT 0.29 V below V(3) while the chain collapsed.
+MSO was made three times wider (6 um), and V(3) - W4 now stays below 0.1 V in
+the exit.
+
+5.7 Pump PMOS gate drive
+------------------------
+
+At the end of each transfer a pump PMOS sees only V(k) - V(k-1), about
+1.05 V, against |Vtp| of 1.0 to 1.2 V. At 40 uA the tt pump collapsed to
+2.5 V and start-up took 8 us. MP1 and MP2 became 3 x 10/0.5, which brought
+start-up to 5.76 V down to 7.0 us after enable at tt (scratch deck with a
+behavioural clock gate). At ss_cold the same deck took 15.3 us, so start-up
+at ss_cold is open and listed on signoff/pending. A PMOS gate drive below
+VIN is the likely cure.
