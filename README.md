@@ -28,7 +28,33 @@ and the exit and raises READY.
 
 ## 2 Results
 
-RESULTS_TABLE
+The table below gives the rail's figures at the typical corner (tt, 1.8 V,
+27 C, 10 uA and 50 pF), from the schematic netlists with the sequencer as
+kit standard cells extracted with capacitance. Every figure comes from the
+rail testbench (benches/rail.spice) in one whole `signoff run
+signoff/nest_boost.toml` on a clean clone of commit 4217d8f, run folder
+build/signoff/nest_boost/spec/rail/tt. Nothing here is from a drawn layout
+yet. The corners, mismatch and every open item are listed in signoff/pending.
+
+| Figure           | Value    | Limit            | Row                |
+|------------------|----------|------------------|--------------------|
+| vout_mean_v      | 5.993 V  | 5.76 to 6.24 V   | regulation_typical |
+| ripple_mv        | 144 mV   | 200 mV or less   | ripple             |
+| t_settle_us      | 7.36 us  | 15 us or less    | t_settle           |
+| stress_v         | 4.29 V   | 5.5 V or less    | stress             |
+| t_discharge_us   | 0.64 us  | 3 us or less     | t_discharge        |
+| idd_ua           | 127.9 uA | 250 uA or less   | supply_current     |
+| istandby_ua      | 0.19 uA  | 2 uA or less (at ff_hot) | standby_current |
+| efficiency_pct   | 26.0 %   | 25 % or more (stretch) | efficiency   |
+
+The same run printed 164 pump bursts in the regulated window and a highest
+stage output of 0.003 mV above VDD in the standby window. The worst stress
+was 4.29 V across drain and source of the output switch (xnb.xpump.xmo) in
+regulation. The stress routine read 101 devices of g5v0d10v5.
+
+One rail run at tt took 25 minutes of one core in that run, with eight rail
+runs sharing the eight cores. The 15 minute target of a rail run is not met
+and stands on signoff/pending.
 
 ## 3 Use
 
