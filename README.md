@@ -52,9 +52,15 @@ stage output of 0.003 mV above VDD in the standby window. The worst stress
 was 4.29 V across drain and source of the output switch (xnb.xpump.xmo) in
 regulation. The stress routine read 101 devices of g5v0d10v5.
 
+The same run met every binding row at ff_hot except standby current
+(9.47 uA against 2 uA). At ss_cold the pump is too weak and VOUT reached only
+a mean of 4.60 V, with start-up at 19.3 us. Both stand on signoff/pending with
+their causes, as do the parts not built yet (layout, model, sequencer bench
+and flow, re-enable and reset benches, planted faults and datasheet).
+
 One rail run at tt took 25 minutes of one core in that run, with eight rail
-runs sharing the eight cores. The 15 minute target of a rail run is not met
-and stands on signoff/pending.
+runs sharing the eight cores, and the whole `make test` took 60 minutes. The
+15 minute target of a rail run is not met and stands on signoff/pending.
 
 ## 3 Use
 
