@@ -143,3 +143,21 @@ start-up to 5.76 V down to 7.0 us after enable at tt (scratch deck with a
 behavioural clock gate). At ss_cold the same deck took 15.3 us, so start-up
 at ss_cold is open and listed on signoff/pending. A PMOS gate drive below
 VIN is the likely cure.
+
+6 Rail testbench
+================
+
+6.1 Run time of the rail
+------------------------
+
+A rail run is budgeted at 15 minutes of one core. Three settings were tried.
+With the kit's plain cells, a 2 ns maximum step and default tolerances, the
+sequencer alone took about 28 s of CPU per simulated microsecond, about
+21 minutes for the 46 us timeline before any analog block. With extracted
+kit cells and a 10 ns maximum step, the first 4 us of the whole rail took
+148 s (KLU) with 3,761 timepoints. With reltol = 3e-3 as well, the same 4 us
+took 108 s with 2,357 timepoints, and the whole run at tt took 25 minutes
+with eight rail runs sharing eight cores (sign-off run of commit 4217d8f).
+The target is still missed and stands on signoff/pending. The sequencer's
+829 transistors are most of the load, so a smaller sequencer is the next
+step.
