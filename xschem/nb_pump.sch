@@ -301,6 +301,8 @@ C {devices/lab_pin.sym} 1400 -170 0 1 {name=l85 sig_type=std_logic lab=xob}
 C {devices/lab_pin.sym} 1400 -230 0 1 {name=l86 sig_type=std_logic lab=v2}
 L 4 300 82 800 82 {}
 T {Command logic} 300 60 0 0 0.4 0.4 {}
+T {Gates at 0.42 n / 0.84 p, or 1.68 p in series pairs, because each drives only ladder gates.
+The 0.42/10 inverters and 20 x 20 um MIM (0.8 pF) set the OPEN and close_o pulse widths.} 300 100 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 340 180 0 0 {name=IPNP
 L=0.15
 W=0.84
