@@ -39,6 +39,33 @@ low. A res_high_po and MIM timer cuts PH2 once PCLK has been low for about
 100 ns (stop_ns, 98 to 106 ns over the three corners). A running PCLK is low
 for 50 ns only and never trips it.
 
+2.3 Standby current of the drivers
+----------------------------------
+
+With PCLK and PUMP low the first cut drew 9.10 uA at ff_hot (a scratch
+transient of the first-cut netlist, averaged over 0.5 us after 1.5 us in
+standby). A pfet_01v8 of L = 0.15 um leaks about 44 nA/um when off at
+ff_hot, and the two 100 um final PMOS and the two 6.4 um pre-driver PMOS were
+off. Every PMOS of L = 0.15 um is now pfet_01v8_hvt, which leaks about
+6 pA/um, and the driver PMOS are 1.4 times wider for the same drive. A new
+input ON gates PUMP and holds the gate phases low, so every output is held
+low by its final NMOS in standby. The clock driver bench now reads
+0.0034 uA at ff_hot (standby_ua). High-threshold devices were chosen over a
+header because they add no series resistance to the 10.6 pF edges and leave
+no cut rail to recharge at wake-up, which takes 1.9 to 3.1 ns over the
+corners (wake_ns).
+
+2.4 Gate phase rising after its phase had fallen
+------------------------------------------------
+
+GP1 rises three gate delays after start1 falls, and PH1 falls only when a
+late copy of start1 has fallen too. With the late copy built from a 0.42/1 um
+PMOS and a minimum NMOS, the clock driver bench gave gp_lead_ns = -0.64 ns
+at tt. The copy fell 0.4 ns after start1, far less than the 1.1 ns rise of
+GP1 into its 2.2 pF. A 0.42/3 um PMOS gave 0.13 ns. A 0.42/4 um PMOS with a
+0.42/1 um NMOS delays the fall by 2.3 ns at tt, and the lead is now 1.45 ns
+at tt, 2.57 ns at ss_cold and 0.85 ns at ff_hot.
+
 3 Comparator
 ============
 
