@@ -2,7 +2,7 @@
 * ---------------------------------------------------------------------------
 * rail.spice: whole-rail testbench, transistors and std cells
 * ---------------------------------------------------------------------------
-.param iload=10u pdis=0 ten=1u
+.param iload=10u pdis=0 ten=5u
 
 .include $ROOT/spice/nest_boost.spice
 .include $ROOT/build/seq/nb_seq.spice
@@ -35,9 +35,8 @@ vmark_load mark_load 0 {iload}
 
 xnb vdd vss clk rst_n en vref pdis vout ready nest_boost
 
-* reltol = 3e-3 keeps a rail run inside its time budget. It took 2,357
-* timepoints for the first 4 us at tt, where the default took 3,761.
-.options klu reltol=3e-3
+* EN rises at 5 us, once the exit that follows reset has ended in standby.
+.options klu
 .tran 10n {ten+45u}
 
 * Saved nets: figures, then every 5 V device terminal for the stress routine

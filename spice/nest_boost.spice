@@ -8,19 +8,22 @@
 xseq    VDD VSS CLK RST_N EN pump pclk pre_n pre_o div_en cmp_en READY nb_seq
 
 * Clock driver
-xclk    VDD VSS pclk pump ph1 ph2 nb_clkgen
+xclk    VDD VSS pclk pump cmp_en ph1 ph2 gp1 gp2 nb_clkgen
 
 * Pump core
-xpump   VDD VSS ph1 ph2 pre_n pre_o PDIS VOUT nb_pump
+xpump   VDD VSS ph1 ph2 gp1 gp2 pre_n pre_o PDIS VOUT nb_pump
 
 * Regulation loop
 xdiv    VOUT tap div_en VSS nb_divider
 xcmp    VDD VSS VREF tap cmp_en pump nb_comparator
 
 * Estimated wire loads
-* The phase lines run the length of the pump row, about 300 um of met2 each.
+* The phase and gate-phase lines run the length of the pump row, about
+* 300 um of met2 each.
 cw_ph1    ph1    VSS  60f
 cw_ph2    ph2    VSS  60f
+cw_gp1    gp1    VSS  60f
+cw_gp2    gp2    VSS  60f
 cw_pclk   pclk   VSS  10f
 cw_pump   pump   VSS  15f
 cw_pre_n  pre_n  VSS  20f

@@ -12,6 +12,8 @@ C {devices/iopin.sym} 40 -880 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 40 -850 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} 40 -820 0 0 {name=p3 lab=PH1}
 C {devices/ipin.sym} 40 -790 0 0 {name=p4 lab=PH2}
+C {devices/ipin.sym} 140 -820 0 0 {name=p9 lab=GP1}
+C {devices/ipin.sym} 140 -790 0 0 {name=p10 lab=GP2}
 C {devices/ipin.sym} 40 -760 0 0 {name=p5 lab=PRE_N}
 C {devices/ipin.sym} 40 -730 0 0 {name=p6 lab=PRE_O}
 C {devices/ipin.sym} 40 -700 0 0 {name=p7 lab=PDIS}
@@ -19,6 +21,8 @@ C {devices/iopin.sym} 40 -670 0 0 {name=p8 lab=VOUT}
 L 4 300 -878 800 -878 {}
 T {Stage chain} 300 -900 0 0 0.4 0.4 {}
 C {nb_stage.sym} 420 -740 0 0 {name=x1}
+C {devices/lab_pin.sym} 520 -780 0 1 {name=l300 sig_type=std_logic lab=GP1}
+C {devices/lab_pin.sym} 520 -760 0 1 {name=l301 sig_type=std_logic lab=GP2}
 C {devices/lab_pin.sym} 320 -800 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 520 -800 0 1 {name=l2 sig_type=std_logic lab=v1}
 C {devices/lab_pin.sym} 320 -780 0 0 {name=l3 sig_type=std_logic lab=PH1}
@@ -28,6 +32,8 @@ C {devices/lab_pin.sym} 320 -720 0 0 {name=l6 sig_type=std_logic lab=close}
 C {devices/lab_pin.sym} 320 -700 0 0 {name=l7 sig_type=std_logic lab=open}
 C {devices/lab_pin.sym} 320 -680 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {nb_stage.sym} 720 -740 0 0 {name=x2}
+C {devices/lab_pin.sym} 820 -780 0 1 {name=l302 sig_type=std_logic lab=GP2}
+C {devices/lab_pin.sym} 820 -760 0 1 {name=l303 sig_type=std_logic lab=GP1}
 C {devices/lab_pin.sym} 620 -800 0 0 {name=l9 sig_type=std_logic lab=v1}
 C {devices/lab_pin.sym} 820 -800 0 1 {name=l10 sig_type=std_logic lab=v2}
 C {devices/lab_pin.sym} 620 -780 0 0 {name=l11 sig_type=std_logic lab=PH2}
@@ -37,6 +43,8 @@ C {devices/lab_pin.sym} 620 -720 0 0 {name=l14 sig_type=std_logic lab=close}
 C {devices/lab_pin.sym} 620 -700 0 0 {name=l15 sig_type=std_logic lab=open}
 C {devices/lab_pin.sym} 620 -680 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {nb_stage.sym} 1020 -740 0 0 {name=x3}
+C {devices/lab_pin.sym} 1120 -780 0 1 {name=l304 sig_type=std_logic lab=GP1}
+C {devices/lab_pin.sym} 1120 -760 0 1 {name=l305 sig_type=std_logic lab=GP2}
 C {devices/lab_pin.sym} 920 -800 0 0 {name=l17 sig_type=std_logic lab=v2}
 C {devices/lab_pin.sym} 1120 -800 0 1 {name=l18 sig_type=std_logic lab=v3}
 C {devices/lab_pin.sym} 920 -780 0 0 {name=l19 sig_type=std_logic lab=PH1}
@@ -46,6 +54,8 @@ C {devices/lab_pin.sym} 920 -720 0 0 {name=l22 sig_type=std_logic lab=close}
 C {devices/lab_pin.sym} 920 -700 0 0 {name=l23 sig_type=std_logic lab=open}
 C {devices/lab_pin.sym} 920 -680 0 0 {name=l24 sig_type=std_logic lab=VSS}
 C {nb_stage.sym} 1320 -740 0 0 {name=x4}
+C {devices/lab_pin.sym} 1420 -780 0 1 {name=l306 sig_type=std_logic lab=GP2}
+C {devices/lab_pin.sym} 1420 -760 0 1 {name=l307 sig_type=std_logic lab=GP1}
 C {devices/lab_pin.sym} 1220 -800 0 0 {name=l25 sig_type=std_logic lab=v3}
 C {devices/lab_pin.sym} 1420 -800 0 1 {name=l26 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 1220 -780 0 0 {name=l27 sig_type=std_logic lab=PH2}

@@ -13,6 +13,8 @@ C {devices/iopin.sym} 40 -850 0 0 {name=p2 lab=VOUT}
 C {devices/ipin.sym} 40 -820 0 0 {name=p3 lab=PHA}
 C {devices/ipin.sym} 40 -790 0 0 {name=p4 lab=PHB}
 C {devices/ipin.sym} 40 -760 0 0 {name=p5 lab=CAS}
+C {devices/ipin.sym} 40 -640 0 0 {name=p9 lab=GPA}
+C {devices/ipin.sym} 40 -610 0 0 {name=p10 lab=GPB}
 C {devices/ipin.sym} 40 -730 0 0 {name=p6 lab=CLOSE}
 C {devices/ipin.sym} 40 -700 0 0 {name=p7 lab=OPEN}
 C {devices/iopin.sym} 40 -670 0 0 {name=p8 lab=VSS}
@@ -35,8 +37,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 360 -730 0 1 {name=l1 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 360 -670 0 1 {name=l2 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 360 -700 0 1 {name=l3 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 320 -700 0 0 {name=l4 sig_type=std_logic lab=b}
-T {charges A from VIN within 5 ns} 400 -688 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 320 -700 0 0 {name=l4 sig_type=std_logic lab=nga}
+T {gate a VDD above VIN while A refills, so A reaches VIN at every stage} 400 -688 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 -700 0 0 {name=MN2
 L=0.5
 W=5
@@ -54,7 +56,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 660 -730 0 1 {name=l5 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 660 -670 0 1 {name=l6 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 660 -700 0 1 {name=l7 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 620 -700 0 0 {name=l8 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 620 -700 0 0 {name=l8 sig_type=std_logic lab=ngb}
 T {mirror of MN1} 700 -688 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 340 -820 0 0 {name=MP1
 L=0.5
@@ -73,8 +75,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 360 -850 0 1 {name=l9 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 360 -790 0 1 {name=l10 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 360 -820 0 1 {name=l11 sig_type=std_logic lab=w}
-C {devices/lab_pin.sym} 320 -820 0 0 {name=l12 sig_type=std_logic lab=b}
-T {wide, so its gate drive near Vt still moves the packet} 400 -808 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 320 -820 0 0 {name=l12 sig_type=std_logic lab=pga}
+T {gate a VDD below VOUT while A transfers, 3 x 10 um empties A within the phase at ss_cold} 400 -808 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 -820 0 0 {name=MP2
 L=0.5
 W=10
@@ -92,7 +94,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 660 -850 0 1 {name=l13 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 660 -790 0 1 {name=l14 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 660 -820 0 1 {name=l15 sig_type=std_logic lab=w}
-C {devices/lab_pin.sym} 620 -820 0 0 {name=l16 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 620 -820 0 0 {name=l16 sig_type=std_logic lab=pgb}
 T {mirror of MP1} 700 -808 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -820 0 0 {name=CA model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 -850 0 1 {name=l17 sig_type=std_logic lab=a}
@@ -103,14 +105,14 @@ C {devices/lab_pin.sym} 960 -710 0 1 {name=l19 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 960 -650 0 1 {name=l20 sig_type=std_logic lab=PHB}
 T {equal MIM unit} 1020 -668 0 0 0.15 0.15 {}
 C {sky130_fd_pr/diode.sym} 1260 -760 0 0 {name=D1
-model=model__parasitic__diode_pw2dn
+model=model__parasitic__diode_ps2dn
 area=1e-09
-perim=138
+perim=64
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1260 -730 0 1 {name=l21 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 1260 -790 0 1 {name=l22 sig_type=std_logic lab=w}
-T {pair p-well 12 x 8 um} 1320 -748 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1260 -730 0 1 {name=l21 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1260 -790 0 1 {name=l22 sig_type=std_logic lab=VIN}
+T {deep n-well on VIN with the pair p-well, so the p-well never forward-biases into it} 1320 -748 0 0 0.15 0.15 {}
 T {Well diodes carry area 1e-9 um2 with the area junction folded into the perimeter, because the kit model's series} 1150 -880 0 0 0.15 0.15 {}
 T {resistance of 900e-12/area Ohm stalls the solver at real areas. A forward bias above about 0.27 V stops the run.} 1150 -860 0 0 0.15 0.15 {}
 L 4 300 -538 800 -538 {}
@@ -132,8 +134,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 360 -490 0 1 {name=l23 sig_type=std_logic lab=w}
 C {devices/lab_pin.sym} 360 -430 0 1 {name=l24 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 360 -460 0 1 {name=l25 sig_type=std_logic lab=w}
-C {devices/lab_pin.sym} 320 -460 0 0 {name=l26 sig_type=std_logic lab=b}
-T {W follows A while B is low} 400 -448 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 320 -460 0 0 {name=l26 sig_type=std_logic lab=pga}
+T {W follows A while A transfers, driven with MP1 so W keeps pace with the first edges} 400 -448 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 -460 0 0 {name=MWB
 L=0.5
 W=6
@@ -151,8 +153,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 660 -490 0 1 {name=l27 sig_type=std_logic lab=w}
 C {devices/lab_pin.sym} 660 -430 0 1 {name=l28 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 660 -460 0 1 {name=l29 sig_type=std_logic lab=w}
-C {devices/lab_pin.sym} 620 -460 0 0 {name=l30 sig_type=std_logic lab=a}
-T {W follows B while A is low} 700 -448 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 620 -460 0 0 {name=l30 sig_type=std_logic lab=pgb}
+T {W follows B while B transfers} 700 -448 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 940 -460 0 0 {name=MWO
 L=0.5
 W=3
@@ -199,7 +201,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1500 -430 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1500 -490 0 1 {name=l40 sig_type=std_logic lab=w}
-T {deep n-well 15 x 10 um under the pair} 1560 -448 0 0 0.15 0.15 {}
+T {PMOS n-well on W, with the kit substrate diode as its junction} 1560 -448 0 0 0.15 0.15 {}
 L 4 300 -338 800 -338 {}
 T {Exit precharge switches} 300 -360 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 340 -260 0 0 {name=MSA
@@ -494,3 +496,97 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1400 30 0 1 {name=l101 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 1400 -30 0 1 {name=l102 sig_type=std_logic lab=CAS}
 T {as D2} 1460 12 0 0 0.15 0.15 {}
+L 4 300 462 800 462 {}
+T {Gate boost} 300 440 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 560 0 0 {name=CPA model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 340 530 0 1 {name=l200 sig_type=std_logic lab=pga}
+C {devices/lab_pin.sym} 340 590 0 1 {name=l201 sig_type=std_logic lab=GPA}
+T {0.55 pF against about 0.1 pF of gate, 85% of GPA reaches PGA} 400 572 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 560 0 0 {name=CPB model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 640 530 0 1 {name=l202 sig_type=std_logic lab=pgb}
+C {devices/lab_pin.sym} 640 590 0 1 {name=l203 sig_type=std_logic lab=GPB}
+T {as CPA} 700 572 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 940 560 0 0 {name=MKA
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 960 530 0 1 {name=l204 sig_type=std_logic lab=pga}
+C {devices/lab_pin.sym} 960 590 0 1 {name=l205 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 960 560 0 1 {name=l206 sig_type=std_logic lab=w}
+C {devices/lab_pin.sym} 920 560 0 0 {name=l207 sig_type=std_logic lab=pgb}
+T {resets PGA to VOUT while PGB is low, within a few ns} 1000 572 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1240 560 0 0 {name=MKB
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1260 530 0 1 {name=l208 sig_type=std_logic lab=pgb}
+C {devices/lab_pin.sym} 1260 590 0 1 {name=l209 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 1260 560 0 1 {name=l210 sig_type=std_logic lab=w}
+C {devices/lab_pin.sym} 1220 560 0 0 {name=l211 sig_type=std_logic lab=pga}
+T {as MKA} 1300 572 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 700 0 0 {name=CNA model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 340 670 0 1 {name=l212 sig_type=std_logic lab=nga}
+C {devices/lab_pin.sym} 340 730 0 1 {name=l213 sig_type=std_logic lab=PHB}
+T {0.17 pF against 20 fF of gate, follows the opposite phase} 400 712 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 700 0 0 {name=CNB model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 640 670 0 1 {name=l214 sig_type=std_logic lab=ngb}
+C {devices/lab_pin.sym} 640 730 0 1 {name=l215 sig_type=std_logic lab=PHA}
+T {as CNA} 700 712 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 700 0 0 {name=MLA
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 960 670 0 1 {name=l216 sig_type=std_logic lab=nga}
+C {devices/lab_pin.sym} 960 730 0 1 {name=l217 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 960 700 0 1 {name=l218 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 920 700 0 0 {name=l219 sig_type=std_logic lab=ngb}
+T {holds NGA at VIN while NGB is high} 1000 712 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 700 0 0 {name=MLB
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1260 670 0 1 {name=l220 sig_type=std_logic lab=ngb}
+C {devices/lab_pin.sym} 1260 730 0 1 {name=l221 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1260 700 0 1 {name=l222 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1220 700 0 0 {name=l223 sig_type=std_logic lab=nga}
+T {as MLA} 1300 712 0 0 0.15 0.15 {}

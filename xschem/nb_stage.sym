@@ -27,6 +27,12 @@ T {PHA} -75 -46 0 0 0.2 0.2 {}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=PHB dir=in}
 L 4 -100 -20 -80 -20 {}
 T {PHB} -75 -26 0 0 0.2 0.2 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=GPA dir=in}
+L 4 80 -40 100 -40 {}
+T {GPA} 75 -46 0 1 0.2 0.2 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=GPB dir=in}
+L 4 80 -20 100 -20 {}
+T {GPB} 75 -26 0 1 0.2 0.2 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=CAS dir=in}
 L 4 -100 0 -80 0 {}
 T {CAS} -75 -6 0 0 0.2 0.2 {}
