@@ -7,7 +7,7 @@ XSCHEM    := xschem
 TCLSH     ?= tclsh
 SIGNOFF   ?= signoff
 CONFIG    := signoff/nest_boost.toml
-CELLS     := nb_clkgen nb_pump nb_divider nb_comparator
+CELLS     := nb_clkgen nb_stage nb_pump nb_divider nb_comparator
 NETLISTS  := $(CELLS:%=$(BUILD)/xschem/%.spice)
 STD_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 

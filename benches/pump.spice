@@ -5,88 +5,166 @@ nb_pump core testbench
 
 * --------------------------------------------------------------- supply
 vsup     vdd      0    {vdd}
+vss      vss      0    0
 
-* --------------------------------------------------------------- phases
-* Non-overlapping 10 MHz stand-in for nb_clkgen, 210 cycles from 0.5 us.
-vph1     ph1_s    0    pulse(0 {vdd} 502.5n 2n 2n 43n 100n 210)
-vph2     ph2_s    0    pulse(0 {vdd} 552.5n 2n 2n 43n 100n 210)
-rph1     ph1_s    ph1  30
-rph2     ph2_s    ph2  30
+* --------------------------------------------------------------- clock driver
+* PCLK from a std-cell buffer, 185 cycles from 0.5 us, stopped low at 19 us
+vclk     clk_src  0    pulse(0 {vdd} 0.5u 1n 1n 49n 100n 185)
+rclk     clk_src  clk_in 500
+xbuf     clk_in vss vss vdd vdd pclk sky130_fd_sc_hd__buf_2
+
+* PUMP and ON high, as while regulating below the lower trip
+vpump    pump_src 0    {vdd}
+rpump    pump_src pump_in 1k
+xpinv    pump_in vss vss vdd vdd pump_b sky130_fd_sc_hd__inv_1
+xpinv2   pump_b vss vss vdd vdd pump sky130_fd_sc_hd__inv_1
+von      on_src   0    pwl(0 0 0.3u 0 0.305u {vdd})
+ron      on_src   on_in 1k
+xoinv    on_in vss vss vdd vdd on_b sky130_fd_sc_hd__inv_1
+xoinv2   on_b vss vss vdd vdd on sky130_fd_sc_hd__inv_1
+
+xclk     vdd vss pclk pump on ph1 ph2 gp1 gp2 nb_clkgen
+
+* wires along the pump row
+cwp1     ph1      0    60f
+cwp2     ph2      0    60f
+cwg1     gp1      0    60f
+cwg2     gp2      0    60f
 
 * --------------------------------------------------------------- commands
-vpren    pren_s   0    pwl(0 {vdd} 0.300u {vdd} 0.305u 0 23.800u 0 23.805u {vdd} 27.200u {vdd} 27.205u 0)
-vpreo    preo_s   0    pwl(0 {vdd} 0.300u {vdd} 0.305u 0 23.900u 0 23.905u {vdd})
-vpdis    pdis_s   0    pwl(0 0 27.000u 0 27.005u {vdd})
+* PRE_N rises one cycle after the clock stops and PRE_O one cycle later.
+* PDIS and a fall of PRE_N then open the stage switches, so that the current
+* ramp into VOUT sees the output switch alone.
+vpren    pren_s   0    pwl(0 {vdd} 0.300u {vdd} 0.305u 0 19.100u 0 19.105u {vdd} 22.500u {vdd} 22.505u 0)
+vpreo    preo_s   0    pwl(0 {vdd} 0.300u {vdd} 0.305u 0 19.200u 0 19.205u {vdd})
+vpdis    pdis_s   0    pwl(0 0 22.300u 0 22.305u {vdd})
 rpren    pren_s   pren 1k
 rpreo    preo_s   preo 1k
 rpdis    pdis_s   pdis 1k
 
 * --------------------------------------------------------------- pump core
-xp       vdd 0 ph1 ph2 pren preo pdis vout nb_pump
+xp       vdd vss ph1 ph2 gp1 gp2 pren preo pdis vout nb_pump
+
+* --------------------------------------------------------------- load line
+* VOUT is held by a DC source at seven levels, 2.5 us each, and released by a
+* bench switch when the clock stops. The current into the source is averaged
+* over the last microsecond of each level, once the inner nodes have settled.
+vforce   force    0    pwl(0 {vdd} 3.0u {vdd} 3.2u 3 5.5u 3 5.7u 4 8.0u 4 8.2u 5
++                          10.5u 5 10.7u 6 13.0u 6 13.2u 6.24 15.5u 6.24 15.7u 6.5
++                          18.0u 6.5 18.2u 6)
+vmeter   force    force_m 0
+vhold    hold     0    pwl(0 1 19.0u 1 19.01u 0)
+shold    force_m  vout hold 0 bench_switch
+.model bench_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 * --------------------------------------------------------------- load
-* A 75 uA kick-start into VOUT from 0.5 to 3 us brings it close to its 10 uA
-* level from below, so that both loads settle within the run. The second 10 uA
-* sink steps on at 12.5 us for the load line. After the exit
-* PDIS and a fall of PRE_N open the stage switches, so that the current ramp
-* into VOUT from 27.5 us sees the output switch alone.
+* The 10 uA sink starts as the source lets go, and the ramp adds 150 uA/us
+* from 22.8 us against it.
 cload    vout     0    50p
-iload    vout     0    10u
-istep    vout     0    pwl(0 0 12.50u 0 12.51u 10u)
-iprobe   0        vout pwl(0 0 0.50u 0 0.51u 75u 3.00u 75u 3.01u 0 27.50u 0 29.50u 300u)
+iload    vout     0    pwl(0 0 19.0u 0 19.01u 10u)
+iramp    0        vout pwl(0 0 22.80u 0 24.80u 300u)
 
 * The latch nodes of the switch drivers need gmin stepping at the first operating point.
 .option gminsteps=20
 
 .control
 set num_threads=1
+save vout vdd force i(vmeter) ph1 ph2 xp.v1 xp.v2 xp.v3
++    xp.x1.a xp.x1.b xp.x2.a xp.x2.b xp.x3.a xp.x3.b xp.x4.a xp.x4.b
 
 * --------------------------------------------------------------- run
-tran 0.5n 29.6u
+tran 0.5n 24.9u
 
 * --------------------------------------------------------------- load line
-* VOUT is still settling at the end of each load, so each level is
-* extrapolated from three equally spaced one-microsecond means.
-foreach name v10a v10b v10c v20a v20b v20c
-  let $name = -999
+* Each level is printed in uA as iout_<level>_ua, pump current into VOUT.
+let vdd_level = v(vdd)[0]
+let levels = vector(7)
+let levels[0] = vdd_level
+let levels[1] = 3
+let levels[2] = 4
+let levels[3] = 5
+let levels[4] = 6
+let levels[5] = 6.24
+let levels[6] = 6.5
+let ends = vector(7)
+let ends[0] = 3.0u
+let ends[1] = 5.5u
+let ends[2] = 8.0u
+let ends[3] = 10.5u
+let ends[4] = 13.0u
+let ends[5] = 15.5u
+let ends[6] = 18.0u
+let current = vector(7)
+let ok = 1
+let k = 0
+while k < 7
+  let t_end = ends[k]
+  let t_start = t_end - 1u
+  let iavg = -999
+  meas tran iavg avg i(vmeter) from=$&t_start to=$&t_end
+  if iavg = -999
+    let ok = 0
+  end
+  let current[k] = -iavg
+  let k = k + 1
 end
-meas tran v10a avg v(vout) from=5.5u  to=6.5u
-meas tran v10b avg v(vout) from=8.5u  to=9.5u
-meas tran v10c avg v(vout) from=11.5u to=12.5u
-meas tran v20a avg v(vout) from=14.5u to=15.5u
-meas tran v20b avg v(vout) from=17.5u to=18.5u
-meas tran v20c avg v(vout) from=20.5u to=21.5u
 
-let ok = (v10a gt -900) & (v10b gt -900) & (v10c gt -900)
-let ok = ok & (v20a gt -900) & (v20b gt -900) & (v20c gt -900)
 if ok
-  let den10 = v10a + v10c - 2 * v10b
-  let den20 = v20a + v20c - 2 * v20b
-* Each level must be settling, each step smaller than the one before.
-  let ok = (abs(v10c - v10b) lt abs(v10b - v10a)) & (abs(v20c - v20b) lt abs(v20b - v20a))
-end
-if ok
-  let v10 = v10c
-  let v20 = v20c
-  if abs(den10) gt 1m
-    let v10 = (v10a * v10c - v10b * v10b) / den10
+  let iout_vdd_ua  = 1e6 * current[0]
+  let iout_3v_ua   = 1e6 * current[1]
+  let iout_4v_ua   = 1e6 * current[2]
+  let iout_5v_ua   = 1e6 * current[3]
+  let iout_6v_ua   = 1e6 * current[4]
+  let iout_6v24_ua = 1e6 * current[5]
+  let iout_6v5_ua  = 1e6 * current[6]
+  echo "iout_vdd_ua = $&iout_vdd_ua"
+  echo "iout_3v_ua = $&iout_3v_ua"
+  echo "iout_4v_ua = $&iout_4v_ua"
+  echo "iout_5v_ua = $&iout_5v_ua"
+  echo "iout_6v_ua = $&iout_6v_ua"
+  echo "iout_6v24_ua = $&iout_6v24_ua"
+  echo "iout_6v5_ua = $&iout_6v5_ua"
+
+* Start-up time that the load line implies: 0.4 us for the sequencer plus
+* the integral of 54 pF dV over the net charging current, the pump's current
+* less the 10 uA load and the 3 MOhm divider, from VDD to 5.76 V. The load
+* line is taken as straight between levels.
+  let step = 5m
+  let volts = vdd_level
+  let t_startup = 0.4u
+  let stalled = 0
+  while volts < 5.76
+    let k = 0
+    while levels[k + 1] < volts
+      let k = k + 1
+    end
+    let share = (volts - levels[k]) / (levels[k + 1] - levels[k])
+    let pump_now = current[k] + share * (current[k + 1] - current[k])
+    let net = pump_now - 10u - volts / 3meg
+    if net le 0
+      let stalled = 1
+      break
+    end
+    let t_startup = t_startup + 54p * step / net
+    let volts = volts + step
   end
-  if abs(den20) gt 1m
-    let v20 = (v20a * v20c - v20b * v20b) / den20
+  if stalled
+    echo "error: the load line does not reach 5.76 V with the 10 uA load"
+  else
+    let startup_us = 1e6 * t_startup
+    echo "startup_us = $&startup_us"
   end
-  let rout_kohm = (v10 - v20) / 10u / 1k
-  let vopen_v = v10 + 10u * rout_kohm * 1k
-  let ok = (rout_kohm gt 0) & (v10 gt v20)
-end
-if ok
-  echo "vopen_v = $&vopen_v"
-  echo "rout_kohm = $&rout_kohm"
+
+* A charge packet at 6.0 V moves VOUT by one half-period of pump current
+* on 50 pF and about 4 pF of stage capacitance.
+  let packet_mv = 1e3 * current[4] / 20meg / 54p
+  echo "packet_mv = $&packet_mv"
 else
-  echo "error: load line not measured, not settling or not falling with load"
+  echo "error: load line not measured"
 end
 
 * --------------------------------------------------------------- exit
-* The clock stops at 21.5 us, PRE_N rises at 23.8 us and the distances are
+* The clock stops at 19.0 us, PRE_N rises at 19.1 us and the distances are
 * taken 3 us later.
 foreach name da1 db1 do1 da2 db2 do2 da3 db3 do3 da4 db4 do4 dvout
   let $name = -999
@@ -104,19 +182,19 @@ let v_da4   = v(xp.x4.a) - v(xp.v3)
 let v_db4   = v(xp.x4.b) - v(xp.v3)
 let v_do4   = v(vout) - v(xp.v3)
 let v_dvout = v(vout) - v(vdd)
-meas tran da1   find v_da1   at=26.8u
-meas tran db1   find v_db1   at=26.8u
-meas tran do1   find v_do1   at=26.8u
-meas tran da2   find v_da2   at=26.8u
-meas tran db2   find v_db2   at=26.8u
-meas tran do2   find v_do2   at=26.8u
-meas tran da3   find v_da3   at=26.8u
-meas tran db3   find v_db3   at=26.8u
-meas tran do3   find v_do3   at=26.8u
-meas tran da4   find v_da4   at=26.8u
-meas tran db4   find v_db4   at=26.8u
-meas tran do4   find v_do4   at=26.8u
-meas tran dvout find v_dvout at=26.8u
+meas tran da1   find v_da1   at=22.1u
+meas tran db1   find v_db1   at=22.1u
+meas tran do1   find v_do1   at=22.1u
+meas tran da2   find v_da2   at=22.1u
+meas tran db2   find v_db2   at=22.1u
+meas tran do2   find v_do2   at=22.1u
+meas tran da3   find v_da3   at=22.1u
+meas tran db3   find v_db3   at=22.1u
+meas tran do3   find v_do3   at=22.1u
+meas tran da4   find v_da4   at=22.1u
+meas tran db4   find v_db4   at=22.1u
+meas tran do4   find v_do4   at=22.1u
+meas tran dvout find v_dvout at=22.1u
 let ok = (da1 gt -900) & (db1 gt -900) & (do1 gt -900) & (da2 gt -900) & (db2 gt -900)
 let ok = ok & (do2 gt -900) & (da3 gt -900) & (db3 gt -900) & (do3 gt -900)
 let ok = ok & (da4 gt -900) & (db4 gt -900) & (do4 gt -900) & (dvout gt -900)
@@ -134,12 +212,11 @@ else
 end
 
 * --------------------------------------------------------------- output switch
-* The ramp adds 150 uA/us from 27.5 us, against the 20 uA of the two sinks.
 let dv = v(vout) - v(vdd)
 let tsw = -1
-meas tran tsw when dv=0.2 rise=1 from=27.5u
-if tsw gt 27.5u
-  let rswitch_kohm = 0.2 / (150 * (tsw - 27.5u) - 20u) / 1k
+meas tran tsw when dv=0.2 rise=1 from=22.8u
+if tsw gt 22.8u
+  let rswitch_kohm = 0.2 / (150 * (tsw - 22.8u) - 10u) / 1k
   echo "rswitch_kohm = $&rswitch_kohm"
 else
   echo "error: output switch measure failed"

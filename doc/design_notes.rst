@@ -171,6 +171,60 @@ behavioural clock gate). At ss_cold the same deck took 15.3 us, so start-up
 at ss_cold is open and listed on signoff/pending. A PMOS gate drive below
 VIN is the likely cure.
 
+5.8 Pump pair gate drive
+------------------------
+
+The pump bench of the first cut, with VOUT held by a DC source and ideal
+phases, gave 22.3, 21.9, 20.4 and 14.8 uA at 4.0, 5.0, 6.0 and 6.5 V at
+ss_cold, because each pump PMOS took its gate from the opposite node of its
+own stage and stopped once its node had fallen to V(k-1) + |Vtp|. Four
+attempts followed, each on a scratch deck of nb_pump with ideal phases and
+VOUT forced.
+
+1. The PMOS gates were AC-coupled from two new gate phases GP1 and GP2, which
+   are low only inside their phase's high time, and clamped to VOUT through
+   a PMOS gated by the node. The tt current at 5.0 V fell from 42.3 to
+   38.3 uA. The PMOS now emptied its node into VOUT, so the opposite node
+   ended at VOUT and the cross-coupled NMOS that refills from VIN was left
+   with V(k) - V(k-1) of gate drive.
+2. The NMOS gates were AC-coupled from the opposite phase as well and
+   clamped to VIN through an NMOS gated by the node. At 6.0 V the tt current
+   fell to 25.8 uA. Both clamps need a stage step above a threshold to
+   conduct, so the gate nodes drifted (one PMOS gate sat at 0.64 V with its
+   node at 5.2 V).
+3. Each pair of gate nodes got cross-coupled clamps, MKA/MKB to VOUT and
+   MLA/MLB to VIN, so that a gate is reset exactly while the other one is
+   driven. The load line reached 44.1, 33.1 and 22.1 uA at 4.0, 5.0 and
+   6.0 V at ss_cold, within 10% of a lossless stage, and 48.1 uA at 5.0 V at
+   tt. Started from standby, the first clock edges stopped the run at
+   ss_cold (see 5.9).
+4. With the deep n-well on VIN and the well bias on the boosted gates (5.9)
+   the scratch start-up from standby reached 5.76 V in 7.4 us of pumping at
+   ss_cold, and 7.6 us with the gate phases moved to the very edges of their
+   phases.
+
+The bootstrap capacitors are 16 x 16 um (PMOS gates, about 0.55 pF against
+0.1 pF of gate) and 9 x 9 um (NMOS gates). The pump bench, now driven by
+nb_clkgen, gives 68.6, 54.4, 44.1, 33.1, 22.2, 19.6 and 16.8 uA at VDD, 3,
+4, 5, 6.0, 6.24 and 6.5 V at ss_cold, with a start-up integral of 7.78 us,
+and 4.92 us at tt (`signoff sim signoff/nest_boost.toml pump`, schematic).
+
+5.9 Stage input above its well at the first edges
+-------------------------------------------------
+
+With the deep n-well of each pair on W, the scratch start-up from standby
+stopped within the first clock cycle at every corner ("timestep too small").
+The boosted PMOS of stage k lifts V(k) with its node, while W of stage k+1
+follows its own nodes only through MWA and MWB, which needed a threshold of
+difference between A and B. V(3) rose 0.27 V above W(4) and the pw2dn diode
+stalled the solver, as in 5.2. In silicon that junction would forward-bias
+and inject into the substrate. MWA and MWB 12 and 20 um wide did not cure it
+once the gate phases moved. The deep n-well now sits on VIN with the pair's
+p-well, so that junction has no bias at all, and W is a plain n-well. MWA and
+MWB take their gates from the boosted PMOS gates, so W follows a node exactly
+while that node transfers. The kit's substrate diode (ps2dn) stands for both
+the deep n-well and the n-well junctions to the substrate.
+
 6 Rail testbench
 ================
 
