@@ -10,12 +10,14 @@ CONFIG    := signoff/nest_boost.toml
 CELLS     := nb_clkgen nb_pump nb_divider nb_comparator
 NETLISTS  := $(CELLS:%=$(BUILD)/xschem/%.spice)
 STD_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT    := $(BUILD)/layout/nb_pump.gds
 
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists kit-cells saves test test-stress signoff pending rail clean
+.PHONY: all netlists layout kit-cells saves test test-stress signoff pending rail clean
 
-all: netlists seq kit-cells $(BUILD)/rail_saves.spice
+all: netlists layout seq kit-cells $(BUILD)/rail_saves.spice
 
 include rtl/nb_seq.mk
 
@@ -30,6 +32,20 @@ $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xsch
 	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@
+
+# ---------------------------------------------------------------------------
+# Pump core layout
+# ---------------------------------------------------------------------------
+layout: $(LAYOUT)
+
+# Magic exits 0 after an error in its script, so the old GDS is removed
+# first and the new one must exist afterwards.
+$(LAYOUT): layout/nb_pump.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nb_pump.tcl > $(@D)/nb_pump.log 2>&1
+	@test -s $@ || { cat $(@D)/nb_pump.log; exit 1; }
+	@grep '^nb_pump:' $(@D)/nb_pump.log
 
 # Every kit cell in a bench must be simulated from its extracted layout
 kit-cells: $(BUILD)/seq/nb_seq.spice

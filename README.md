@@ -70,6 +70,7 @@ netlists, the sequencer's gate netlist and the rail bench's save list).
 | Command     | What it does |
 |-------------|--------------|
 | `make rail` | Runs the rail testbench at the typical corner and prints its figures |
+| `make layout` | Draws the pump core with Magic into build/layout/nb_pump.gds |
 | `make test` | Runs the stress routine's tests, prints signoff/pending and runs `signoff run` on the whole configuration |
 
 The project needs the machine's `signoff` command, which is its sign-off. Its
@@ -86,11 +87,13 @@ The sources are laid out as follows.
 |---------------------------|----------|
 | xschem/                   | Leaf schematics: nb_clkgen, nb_stage, nb_pump, nb_divider, nb_comparator |
 | spice/nest_boost.spice    | Top level above the leaves, with the estimated wire loads |
+| layout/nb_pump.tcl        | Magic script that draws the pump core from the kit's device generators |
 | rtl/                      | Sequencer RTL and its synthesis rules |
 | benches/                  | ngspice testbenches, one per block and one for the rail |
 | tools/stress.tcl          | Device stress from the netlists and a raw file |
 | tools/synth_seq.tcl       | Yosys synthesis of the sequencer |
 | tools/gate_spice.tcl      | Gate netlist to SPICE subcircuit |
+| tools/layout_png.py       | Picture of the pump core layout (doc/nb_pump_layout.png) |
 | tests/                    | tcltest cases of the stress routine |
 | signoff/                  | Sign-off configuration, locked limits and the pending list |
 | doc/                      | Design review and design notes |
