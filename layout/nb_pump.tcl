@@ -385,26 +385,45 @@ proc draw_stage {} {
     array unset stagepin
 
     # ------------------------------------------------------------ capacitors
+    # The pump capacitors sit at the bottom either side of a gap that the
+    # pins run through. The gate-boost and kick capacitors sit on a band
+    # above them and reach the gap on metal2 at jog(GPA) and jog(PHB).
     foreach key {CA CP CN CK} {
         lassign $capsize($key) w l
         set plate($key) [expr {$w + 1.86}]
         set tall($key)  [expr {$l + 0.4}]
     }
-    set axis [expr {2.0 + $plate(CA) + 2.0 + $plate(CP) + 2.0 + $plate(CN) + 6.0 + $plate(CK) / 2.0}]
+    # Nine pins at 1 um pitch in the gap, 1.3 um clear of each plate
+    set gap 14.0
+    set axis [expr {2.0 + $plate(CA) + $gap / 2.0}]
+    set x [expr {$axis - $gap / 2.0 - $plate(CA) / 2.0}]
+    set y [expr {2.0 + $tall(CA) / 2.0}]
+    set cap(CAA) [mim CAA CA $x $y]
+    set cap(CAB) [mim CAB CA [expr {2 * $axis - $x}] $y 1]
+    set jog(GPA) [expr {2.0 + $tall(CA) + 1.6}]
+    set jog(PHB) [expr {$jog(GPA) + 1.0}]
+    set band [expr {$jog(PHB) + 1.6}]
+
     set right [expr {$axis - $plate(CK) / 2.0 - 6.0}]
-    foreach key {CN CP CA} {
+    foreach key {CN CP} {
         set centre($key) [expr {$right - $plate($key) / 2.0}]
         set right [expr {$right - $plate($key) - 2.0}]
     }
-    set captop [expr {2.0 + max($tall(CA), $tall(CP), $tall(CN), $tall(CK))}]
-    foreach key {CA CP CN} {
-        set y [expr {2.0 + $tall($key) / 2.0}]
+    set captop [expr {$band + max($tall(CP), $tall(CN), $tall(CK))}]
+    foreach key {CP CN} {
+        set y [expr {$band + $tall($key) / 2.0}]
         set cap(${key}A) [mim ${key}A $key $centre($key) $y]
         set cap(${key}B) [mim ${key}B $key [expr {2 * $axis - $centre($key)}] $y 1]
     }
-    set cap(CK) [mim CK CK $axis [expr {2.0 + $tall(CK) / 2.0}]]
+    set cap(CK) [mim CK CK $axis [expr {$band + $tall(CK) / 2.0}]]
     set strap [expr {$captop + 1.6}]
     set mirror(x) [expr {2 * $axis}]
+
+    # Top plates of the pump capacitors are strapped up beside the band
+    set outer [expr {($right + 2.0) - ($axis - $gap / 2.0 - $plate(CA) + 0.4)}]
+    if {$outer < 1.6} { error "the gate-boost band is wider than the pump capacitors" }
+    lset cap(CAA) 4 [expr {$right + 2.0 - $outer / 2.0}]
+    lset cap(CAB) 4 [expr {2 * $axis - [lindex $cap(CAA) 4]}]
 
     # ------------------------------------------------------------ ladders and clamps
     # Gates turned down to C0, drains and sources up to C1
@@ -472,28 +491,39 @@ proc draw_stage {} {
         topstrap $cap($key) $strap
         riser $net $x $strap "" [expr {$net in {a b} ? 0.8 : 0.5}]
     }
-    foreach {net dx} {VSS -7.2 CLOSE -4.7 OPEN 4.7 CAS 7.2} {
+    foreach {net dx} {VSS -5.4 CLOSE -4.4 OPEN 4.4 CAS 5.4} {
         set x [expr {$axis + $dx}]
         riser $net $x 0.0
         lappend stagepin($net) $x
     }
     riser g [expr {$axis + 1.2}]
-    riser VIN [expr {$axis - 38.0}] "" $top
-    riser VOUT [expr {$axis + 38.0}] "" $top
+    riser VIN [expr {$axis - 36.0}] "" $top
+    riser VOUT [expr {$axis + 36.0}] "" $top
     tracks
 
     # ------------------------------------------------------------ pins
-    rect m2 0.0 [expr {$top - 0.5}] [expr {$axis - 37.5}] [expr {$top + 0.5}]
-    rect m2 [expr {$axis + 37.5}] [expr {$top - 0.5}] $mirror(x) [expr {$top + 0.5}]
-    via via2 [expr {$axis - 38.0}] $top 0.28 0.6
-    via via2 [expr {$axis + 38.0}] $top 0.28 0.6
-    foreach {key net w} {CAA PHA 4.0 CNB PHA 2.0 CAB PHB 4.0 CNA PHB 2.0
-                         CPA GPA 3.0 CPB GPB 3.0 CK CLOSE 1.0} {
+    rect m2 0.0 [expr {$top - 0.5}] [expr {$axis - 35.5}] [expr {$top + 0.5}]
+    rect m2 [expr {$axis + 35.5}] [expr {$top - 0.5}] $mirror(x) [expr {$top + 0.5}]
+    via via2 [expr {$axis - 36.0}] $top 0.28 0.6
+    via via2 [expr {$axis + 36.0}] $top 0.28 0.6
+    foreach {key net w} {CAA PHA 4.0 CAB PHB 4.0 CK CLOSE 1.0} {
         lassign $cap($key) x1 y1 x2 y2
         set x [expr {($x1 + $x2) / 2.0}]
         bottomstrap $cap($key) 0.0 $x $w
         lappend stagepin($net) $x
         set stagepin($net,$x) $w
+    }
+    foreach {key net dx y} [list CPA GPA -3.0 $jog(GPA) CNA PHB -2.0 $jog(PHB) \
+                                CNB PHA 2.0 $jog(PHB) CPB GPB 3.0 $jog(GPA)] {
+        lassign $cap($key) x1 y1 x2 y2
+        set from [expr {($x1 + $x2) / 2.0}]
+        set to [expr {$axis + $dx}]
+        bottomstrap $cap($key) [expr {$y - 0.25}] $from 0.5
+        via via2 $from $y
+        rect m2 [expr {min($from, $to) - 0.2}] [expr {$y - 0.2}] [expr {max($from, $to) + 0.2}] [expr {$y + 0.2}]
+        via via2 $to $y
+        rect m3 [expr {$to - 0.25}] 0.0 [expr {$to + 0.25}] [expr {$y + 0.25}]
+        lappend stagepin($net) $to
     }
     set stagesize(width) $mirror(x)
     set stagesize(top) $top
