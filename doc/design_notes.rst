@@ -171,6 +171,28 @@ behavioural clock gate). At ss_cold the same deck took 15.3 us, so start-up
 at ss_cold is open and listed on signoff/pending. A PMOS gate drive below
 VIN is the likely cure.
 
+5.8 Pump capacitors above the generator's limit
+-----------------------------------------------
+
+Magic's MIM generator in the PDK clamps each side to 30 um, and CA and CB are
+35 x 35 um. The layout script lifts that limit for them, because neither the
+KLayout deck nor Magic's full rules has a largest MIM size, and the drawn
+core passes drc in signoff/nb_pump.toml. Each pump capacitor is extracted as
+one 35 x 35 um device, as the schematic has it.
+
+5.9 Well diodes in the LVS reference
+------------------------------------
+
+Magic extracts no device for a well junction, so the parasitic well diodes of
+the schematic (D1 to D4 in each stage, DO1 and DO2) have nothing to match in
+the layout. On a one-transistor case (an nfet_g5v0d10v5 in a p-well over a
+deep n-well) signoff's lvs failed with "model__parasitic__diode_ps2dn: 0 in
+the layout, 1 in the schematic" and passed with the two diode instances
+taken out of the reference. The drawn core fails lvs for this reason alone.
+With the eight ps2dn and ten pw2dn instances removed from a scratch copy of
+build/xschem/nb_pump.spice, drc and lvs both passed on the same GDS. The
+extraction keeps each well junction as a capacitance only.
+
 6 Rail testbench
 ================
 

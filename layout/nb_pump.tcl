@@ -336,6 +336,8 @@ proc ladders {axis y deep pair switches left right} {
     rect nwell [expr {$axis - 0.6}] $y1 [expr {$axis + 0.6}] $y2
     ringtap C0 $deep $axis $y1
 
+    # Substrate rings 2 um outside the deep n-well's own n-well ring, clamp
+    # n-wells 1.5 um from a substrate ring and 2 um from each other
     set left_edge [expr {$x1 - 0.03 - 2.55}]
     set right_edge [expr {$x2 + 0.03 + 2.55}]
     foreach {name key nets} $switches side {-1 1} {
@@ -377,7 +379,8 @@ proc ladders {axis y deep pair switches left right} {
 # Pump stage
 # ---------------------------------------------------------------------------
 # Pins leave the stage on metal3 at y = 0 and on the metal2 line along its
-# top edge. stagepin(NAME) lists their x, stagesize(width) and stagesize(top) its size.
+# top edge. stagepin(NAME) lists their x, and stagesize holds the width and
+# the height of that line.
 proc draw_stage {} {
     global capsize stagepin stagesize
     cellname create nb_stage
@@ -426,7 +429,6 @@ proc draw_stage {} {
     lset cap(CAB) 4 [expr {2 * $axis - [lindex $cap(CAA) 4]}]
 
     # ------------------------------------------------------------ ladders and clamps
-    # Gates turned down to C0, drains and sources up to C1
     set c1 [channel C0 [expr {$captop + 2.4}] {CLOSE OPEN CAS}]
     set y [expr {$c1 + 2.8}]
     set y2 [ladders $axis $y CAS {MNC MNC {g CAS x} x MNCB MNC {gb CAS xb} xb} \
@@ -534,7 +536,7 @@ proc draw_stage {} {
 # Output switch
 # ---------------------------------------------------------------------------
 # VOUT leaves on the metal2 line at height top, the other pins on metal3 at
-# y = 0; switchpin(NAME) lists their x.
+# y = 0; switchpin(NAME) lists their x and switchpin(width) is the width.
 proc draw_switch {top} {
     global capsize switchpin
     cellname create nb_pump_switch
@@ -589,6 +591,9 @@ proc draw_switch {top} {
     bottomstrap $kick 0.0 [expr {($x1 + $x2) / 2.0}] 1.0
     lappend switchpin(close_o) [expr {($x1 + $x2) / 2.0}]
     set switchpin(close_o,[expr {($x1 + $x2) / 2.0}]) 1.0
+    select top cell
+    set switchpin(width) [expr {[lindex [box values] 2] / 200.0}]
+    select clear
 }
 
 # ---------------------------------------------------------------------------
@@ -611,7 +616,7 @@ proc draw_logic {} {
         set x [expr {$x + 1.2}]
     }
 
-    #       P       N       gate    P nets              N nets
+    #       P       N       size    P nets              N nets
     set columns {
         IPNP    IPNN    INV     {VDD PRE_N pren_b}     {pren_b PRE_N VSS}
         NCLPA   NCLNA   NOR     {VDD pren_b ncl_m}     {close pren_b VSS}
@@ -698,15 +703,15 @@ proc draw_core {} {
     global stagesize stagepin switchpin logicpin
     draw_stage
     set top $stagesize(top)
-    set pitch $stagesize(width)
+    set step $stagesize(width)
     draw_switch $top
     draw_logic
     cellname create nb_pump
     load nb_pump
 
-    set switchx [expr {4 * $pitch}]
-    set logicx [expr {$switchx + 70.0}]
-    foreach k {1 2 3 4} { getcell nb_stage child 0 0 parent [expr {($k - 1) * $pitch}]um 0um }
+    set switchx [expr {4 * $step}]
+    set logicx [expr {$switchx + $switchpin(width) + 4.0}]
+    foreach k {1 2 3 4} { getcell nb_stage child 0 0 parent [expr {($k - 1) * $step}]um 0um }
     getcell nb_pump_switch child 0 0 parent ${switchx}um 0um
     getcell nb_pump_logic child 0 0 parent ${logicx}um 0um
 
@@ -737,7 +742,7 @@ proc draw_core {} {
     # Pins: {net x width} in core coordinates
     set pins {}
     foreach k {1 2 3 4} {
-        set x0 [expr {($k - 1) * $pitch}]
+        set x0 [expr {($k - 1) * $step}]
         set odd [expr {$k % 2}]
         set map [list PHA [expr {$odd ? "PH1" : "PH2"}] PHB [expr {$odd ? "PH2" : "PH1"}] \
                       GPA [expr {$odd ? "GP1" : "GP2"}] GPB [expr {$odd ? "GP2" : "GP1"}] \
@@ -753,7 +758,7 @@ proc draw_core {} {
     foreach {cell x0} [list switchpin $switchx logicpin $logicx] {
         array set cellpin [array get $cell]
         foreach net [array names cellpin] {
-            if {[string match *,* $net]} continue
+            if {[string match *,* $net] || $net eq "width"} continue
             foreach x $cellpin($net) {
                 set w 0.5
                 if {[info exists cellpin($net,$x)]} { set w $cellpin($net,$x) }
@@ -765,7 +770,7 @@ proc draw_core {} {
 
     # Chain taps: x1 input from VDD, v1 and v2 down to their lines
     rect m2 -3.0 [expr {$top - 0.5}] 0.0 [expr {$top + 0.5}]
-    lappend pins [list VDD -2.5 0.5 $top] [list v1 $pitch 0.5 $top] [list v2 [expr {2 * $pitch}] 0.5 $top]
+    lappend pins [list VDD -2.5 0.5 $top] [list v1 $step 0.5 $top] [list v2 [expr {2 * $step}] 0.5 $top]
 
     foreach pin $pins {
         lassign $pin net x w from
