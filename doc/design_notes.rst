@@ -224,6 +224,29 @@ p-well, so that junction has no bias at all, and W is a plain n-well. MWA and
 MWB take their gates from the boosted PMOS gates, so W follows a node exactly
 while that node transfers. The kit's substrate diode (ps2dn) stands for both
 the deep n-well and the n-well junctions to the substrate.
+5.10 Pump capacitors above the generator's limit
+------------------------------------------------
+
+Magic's MIM generator in the PDK clamps each side to 30 um, and CA and CB are
+35 x 35 um. The layout script lifts that limit for them, because neither the
+KLayout deck nor Magic's full rules has a largest MIM size, and the drawn
+core passes drc in signoff/nb_pump.toml. Each pump capacitor is extracted as
+one 35 x 35 um device, as the schematic has it.
+
+5.11 Well diodes in the LVS reference
+-------------------------------------
+
+Magic extracts no device for a well junction, so the parasitic well diodes of
+the schematic (D1 to D4 in each stage, DO1 and DO2) had nothing to match in
+the layout. On a one-transistor case (an nfet_g5v0d10v5 in a p-well over a
+deep n-well) signoff's lvs failed with "model__parasitic__diode_ps2dn: 0 in
+the layout, 1 in the schematic" and passed with the two diode instances
+taken out of the reference. The diodes have left the schematics. Every bench
+now runs on the extracted core, which keeps each well junction as a
+capacitance only, so a forward-biased well no longer stops a run (5.2). The
+pair's p-well cannot forward-bias into its deep n-well, which sits on the
+same net (5.9), and the cascode p-wells sit below the deep n-well on CAS,
+because each is the source of an NMOS whose gate is CAS.
 
 6 Rail testbench
 ================

@@ -238,6 +238,7 @@ C {devices/lab_pin.sym} 960 -230 0 1 {name=l68 sig_type=std_logic lab=xo}
 C {devices/lab_pin.sym} 960 -260 0 1 {name=l69 sig_type=std_logic lab=xo}
 C {devices/lab_pin.sym} 920 -260 0 0 {name=l70 sig_type=std_logic lab=v2}
 T {cascode on V(2)} 1000 -248 0 0 0.15 0.15 {}
+T {cascode p-wells XO and XOB 6 x 6 um over a deep n-well on V(2)} 1160 -188 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 -140 0 0 {name=MOE
 L=8
 W=0.42
@@ -256,15 +257,6 @@ C {devices/lab_pin.sym} 960 -170 0 1 {name=l71 sig_type=std_logic lab=xo}
 C {devices/lab_pin.sym} 960 -110 0 1 {name=l72 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 960 -140 0 1 {name=l73 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 -140 0 0 {name=l74 sig_type=std_logic lab=close_o}
-C {sky130_fd_pr/diode.sym} 1100 -200 0 0 {name=DO1
-model=model__parasitic__diode_pw2dn
-area=1e-09
-perim=61
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1100 -170 0 1 {name=l75 sig_type=std_logic lab=xo}
-C {devices/lab_pin.sym} 1100 -230 0 1 {name=l76 sig_type=std_logic lab=v2}
-T {cascode p-well 6 x 6 um, deep n-well on V(2)} 1160 -188 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 -260 0 0 {name=MOCB
 L=1
 W=0.42
@@ -301,14 +293,6 @@ C {devices/lab_pin.sym} 1260 -170 0 1 {name=l81 sig_type=std_logic lab=xob}
 C {devices/lab_pin.sym} 1260 -110 0 1 {name=l82 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1260 -140 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 -140 0 0 {name=l84 sig_type=std_logic lab=open_o}
-C {sky130_fd_pr/diode.sym} 1400 -200 0 0 {name=DO2
-model=model__parasitic__diode_pw2dn
-area=1e-09
-perim=61
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1400 -170 0 1 {name=l85 sig_type=std_logic lab=xob}
-C {devices/lab_pin.sym} 1400 -230 0 1 {name=l86 sig_type=std_logic lab=v2}
 L 4 300 82 800 82 {}
 T {Command logic} 300 60 0 0 0.4 0.4 {}
 T {Gates at 0.42 n / 0.84 p, or 1.68 p in series pairs, because each drives only ladder gates.

@@ -104,17 +104,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -680 0 0 {name=CB model=cap_mim_m3_1 W=35 
 C {devices/lab_pin.sym} 960 -710 0 1 {name=l19 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 960 -650 0 1 {name=l20 sig_type=std_logic lab=PHB}
 T {equal MIM unit} 1020 -668 0 0 0.15 0.15 {}
-C {sky130_fd_pr/diode.sym} 1260 -760 0 0 {name=D1
-model=model__parasitic__diode_ps2dn
-area=1e-09
-perim=64
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1260 -730 0 1 {name=l21 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1260 -790 0 1 {name=l22 sig_type=std_logic lab=VIN}
-T {deep n-well on VIN with the pair p-well, so the p-well never forward-biases into it} 1320 -748 0 0 0.15 0.15 {}
-T {Well diodes carry area 1e-9 um2 with the area junction folded into the perimeter, because the kit model's series} 1150 -880 0 0 0.15 0.15 {}
-T {resistance of 900e-12/area Ohm stalls the solver at real areas. A forward bias above about 0.27 V stops the run.} 1150 -860 0 0 0.15 0.15 {}
+T {Wells: the pair p-well and its deep n-well on VIN, the PMOS n-well on W, the cascode p-wells X and XB over a deep n-well on CAS.} 1150 -880 0 0 0.15 0.15 {}
+T {The layout carries their junctions, which extraction keeps as capacitance.} 1150 -860 0 0 0.15 0.15 {}
 L 4 300 -538 800 -538 {}
 T {Bulk-potential biasing} 300 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 340 -460 0 0 {name=MWA
@@ -193,15 +184,6 @@ C {devices/lab_pin.sym} 1260 -430 0 1 {name=l36 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 1260 -460 0 1 {name=l37 sig_type=std_logic lab=w}
 C {devices/lab_pin.sym} 1220 -460 0 0 {name=l38 sig_type=std_logic lab=g}
 T {ties W to VOUT while the switches close} 1300 -448 0 0 0.15 0.15 {}
-C {sky130_fd_pr/diode.sym} 1500 -460 0 0 {name=D4
-model=model__parasitic__diode_ps2dn
-area=1e-09
-perim=64
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1500 -430 0 1 {name=l39 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1500 -490 0 1 {name=l40 sig_type=std_logic lab=w}
-T {PMOS n-well on W, with the kit substrate diode as its junction} 1560 -448 0 0 0.15 0.15 {}
 L 4 300 -338 800 -338 {}
 T {Exit precharge switches} 300 -360 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 340 -260 0 0 {name=MSA
@@ -440,15 +422,6 @@ C {devices/lab_pin.sym} 960 90 0 1 {name=l88 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 960 60 0 1 {name=l89 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 60 0 0 {name=l90 sig_type=std_logic lab=CLOSE}
 T {about 2 uA, sets the clamp current} 1000 72 0 0 0.15 0.15 {}
-C {sky130_fd_pr/diode.sym} 1100 0 0 0 {name=D2
-model=model__parasitic__diode_pw2dn
-area=1e-09
-perim=61
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1100 30 0 1 {name=l91 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1100 -30 0 1 {name=l92 sig_type=std_logic lab=CAS}
-T {cascode p-well 6 x 6 um, its deep n-well on CAS} 1160 12 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 -60 0 0 {name=MNCB
 L=1
 W=0.42
@@ -487,15 +460,6 @@ C {devices/lab_pin.sym} 1260 90 0 1 {name=l98 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1260 60 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 60 0 0 {name=l100 sig_type=std_logic lab=OPEN}
 T {four times MNE, overrides MPB} 1300 72 0 0 0.15 0.15 {}
-C {sky130_fd_pr/diode.sym} 1400 0 0 0 {name=D3
-model=model__parasitic__diode_pw2dn
-area=1e-09
-perim=61
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1400 30 0 1 {name=l101 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 1400 -30 0 1 {name=l102 sig_type=std_logic lab=CAS}
-T {as D2} 1460 12 0 0 0.15 0.15 {}
 L 4 300 462 800 462 {}
 T {Gate boost} 300 440 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 340 560 0 0 {name=CPA model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
