@@ -18,12 +18,8 @@ xdiv    VOUT tap div_en VSS nb_divider
 xcmp    VDD VSS VREF tap cmp_en pump nb_comparator
 
 * Estimated wire loads
-* The phase and gate-phase lines run the length of the pump row, about
-* 300 um of met2 each.
-cw_ph1    ph1    VSS  60f
-cw_ph2    ph2    VSS  60f
-cw_gp1    gp1    VSS  60f
-cw_gp2    gp2    VSS  60f
+* The phase and gate-phase lines along the pump row are drawn in the core and
+* come with its extracted netlist.
 cw_pclk   pclk   VSS  10f
 cw_pump   pump   VSS  15f
 cw_pre_n  pre_n  VSS  20f
