@@ -102,6 +102,23 @@ synchroniser flop left it set with the clock stopped (61 failures in an RTL
 sweep of 9 pulse widths by 15 phases in Icarus). Both synchroniser flops are
 now part of busy, and the same sweep passes.
 
+4.3 Sequencer clock while regulating
+------------------------------------
+
+The rail run with the pump core of 5.8 took 273 s of CPU for its first 8 us
+at tt, and 29 s with the sequencer replaced by ideal sources (a timing
+experiment only, scratch copies of the rail deck). A standby-only run took
+99 s, so each microsecond with the sequencer clocked cost about 70 s, and a
+whole rail run about 45 minutes. Every one of the 17 flops toggled its
+clock nodes on every edge, although none of them changes while the rail
+regulates. A third clock gate now stops the flops once READY is up, with
+both synchroniser stages and the raw EN high, and the raw EN restarts it,
+so the synchronisers see a fall of EN on the same edges as before. In
+Icarus, the new RTL and its gate netlist (kit functional models) gave the
+same outputs as the previous RTL at every change over 3,000 random enable
+periods with short pulses, re-enables inside the tail and resets, for two
+seeds (scratch testbench outside the sign-off).
+
 5 Pump core
 ===========
 

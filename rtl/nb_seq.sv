@@ -37,6 +37,8 @@ module nb_seq (
     logic       divider_on;
     logic       busy;
     logic       pclk_enable;
+    logic       steady;
+    logic       core_clock;
 
     // -----------------------------------------------------------------------
     // Clock gates
@@ -47,6 +49,11 @@ module nb_seq (
     // standby, or the blocks are left on with the clock stopped.
     assign busy        = enable_meta | enable_sync | (state != STANDBY);
     assign pclk_enable = (state == RUN) & enable_sync;
+
+    // Once READY is up, no flop changes until EN falls, so their clock stops
+    // and the raw EN restarts it. The synchronisers then see the fall on the
+    // same edges as with a free-running clock.
+    assign steady = (state == RUN) & enable_meta & enable_sync & READY & EN;
 
     nb_clock_gate sequencer_gate (
         .CLK  (CLK),
@@ -60,10 +67,16 @@ module nb_seq (
         .GCLK (PCLK)
     );
 
+    nb_clock_gate core_gate (
+        .CLK  (seq_clock),
+        .GATE (~steady),
+        .GCLK (core_clock)
+    );
+
     // -----------------------------------------------------------------------
     // Synchronisers
     // -----------------------------------------------------------------------
-    always_ff @(posedge seq_clock or negedge RST_N)
+    always_ff @(posedge core_clock or negedge RST_N)
         if (!RST_N) begin
             enable_meta <= 1'b0;
             enable_sync <= 1'b0;
@@ -82,7 +95,7 @@ module nb_seq (
     // Reset enters the exit tail with both precharges closed and the divider
     // kept on, so a reset during regulation never opens the divider at a
     // high VOUT.
-    always_ff @(posedge seq_clock or negedge RST_N)
+    always_ff @(posedge core_clock or negedge RST_N)
         if (!RST_N) begin
             state      <= TAIL;
             tail_count <= '0;
@@ -140,7 +153,7 @@ module nb_seq (
     // -----------------------------------------------------------------------
     // READY waits for a fall of PUMP after a rise, because the tap starts
     // from VOUT at VDD and holds PUMP high at first.
-    always_ff @(posedge seq_clock or negedge RST_N)
+    always_ff @(posedge core_clock or negedge RST_N)
         if (!RST_N) begin
             armed <= 1'b0;
             READY <= 1'b0;
