@@ -36,8 +36,11 @@ vmark_load mark_load 0 {iload}
 xnb vdd vss clk rst_n en vref pdis vout ready nest_boost
 
 * EN rises at 5 us, once the exit that follows reset has ended in standby.
+* The step is held to 5 ns: in a quiet window between bursts at ff_hot, one
+* 10 ns step took every sequencer flop to its reset state with no input
+* moving. The cap costs no time at tt.
 .options klu
-.tran 10n {ten+45u}
+.tran 10n {ten+45u} 0 5n
 
 * Saved nets: figures, then every 5 V device terminal for the stress routine
 .save v(vout) v(vdd) v(vdd_src) v(en) v(ready) i(vsupply) i(vmeter) v(mark_en)
