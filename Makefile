@@ -7,6 +7,7 @@ XSCHEM    := xschem
 TCLSH     ?= tclsh
 SIGNOFF   ?= signoff
 CONFIG    := signoff/nest_boost.toml
+CONFIGS   := signoff/nb_pump.toml $(CONFIG)
 CELLS     := nb_clkgen nb_stage nb_pump nb_divider nb_comparator
 NETLISTS  := $(CELLS:%=$(BUILD)/xschem/%.spice)
 STD_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -76,8 +77,11 @@ rail: all
 test-stress:
 	$(TCLSH) tests/all.tcl
 
+# Every configuration runs whole, and the target fails if any of them did.
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -85,7 +89,7 @@ pending:
 
 test: all test-stress
 	$(MAKE) --no-print-directory pending
-	$(SIGNOFF) run $(CONFIG)
+	$(MAKE) --no-print-directory signoff
 
 clean:
 	rm -rf $(BUILD)
