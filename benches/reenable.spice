@@ -47,7 +47,9 @@ bload    vout      0         i = {iload} * v(en_src) / {vdd}
 xnb      vdd vss clk rst_n en vref pdis vout ready nest_boost
 
 .options klu
-.tran 10n 30u
+* The maximum step is 2 ns, as in the reset testbench, where the default
+* 10 ns let the transistor sequencer's flops lose their state at clock edges.
+.tran 10n 30u 0 2n
 
 * --------------------------------------------------------------- saves
 .save v(vout) v(vdd) v(vdd_src) v(en) v(timer)

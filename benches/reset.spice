@@ -41,7 +41,10 @@ vmark    mark_rst  0         {trst}
 xnb      vdd vss clk rst_n en vref pdis vout ready nest_boost
 
 .options klu
-.tran 10n {trst+7u}
+* The maximum step is 2 ns. With the default 10 ns the transistor
+* sequencer's tail counter lost its count at clock edges after a reset
+* (tt), so DIV_EN never fell.
+.tran 10n {trst+7u} 0 2n
 
 * --------------------------------------------------------------- saves
 .save v(vout) v(vdd) v(vdd_src) v(rst_n) v(xnb.div_en) v(mark_rst)

@@ -87,7 +87,7 @@ The sources are laid out as follows.
 | xschem/                   | Leaf schematics: nb_clkgen, nb_stage, nb_pump, nb_divider, nb_comparator |
 | spice/nest_boost.spice    | Top level above the leaves, with the estimated wire loads |
 | rtl/                      | Sequencer RTL and its synthesis rules |
-| benches/                  | ngspice testbenches, one per block and one for the rail |
+| benches/                  | ngspice testbenches, one per block and three for the whole rail (rail, reenable, reset) |
 | tools/stress.tcl          | Device stress from the netlists and a raw file |
 | tools/synth_seq.tcl       | Yosys synthesis of the sequencer |
 | tools/gate_spice.tcl      | Gate netlist to SPICE subcircuit |
