@@ -52,7 +52,7 @@ xnb      vdd vss clk rst_n en vref pdis vout ready nest_boost
 .tran 10n 30u 0 2n
 
 * --------------------------------------------------------------- saves
-.save v(vout) v(vdd) v(vdd_src) v(en) v(timer)
+.save v(vout) v(vdd) v(vdd_src) v(en)
 .include $ROOT/benches/reenable_saves.spice
 
 .control
