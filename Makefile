@@ -13,7 +13,7 @@ STD_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists kit-cells saves test test-stress signoff pending rail clean
+.PHONY: all netlists kit-cells saves test test-stress signoff pending rail crossed clean
 
 all: netlists seq kit-cells $(BUILD)/rail_saves.spice
 
@@ -70,6 +70,19 @@ pending:
 test: all test-stress
 	$(MAKE) --no-print-directory pending
 	$(SIGNOFF) run $(CONFIG)
+
+# ---------------------------------------------------------------------------
+# Crossed corners, outside CI
+# ---------------------------------------------------------------------------
+# Every block bench runs once at each corner of the crossed configuration.
+# The configuration stays out of signoff/ because CI runs every file there.
+CROSSED_CONFIG  := tests/crossed/crossed.toml
+CROSSED_BENCHES := clkgen stage pump divider comparator
+CROSSED_CORE    := 6
+
+crossed: all
+	SIGNOFF=$(SIGNOFF) $(TCLSH) tools/crossed.tcl -config $(CROSSED_CONFIG) \
+	  -out doc/crossed_corners.txt -core $(CROSSED_CORE) $(CROSSED_BENCHES)
 
 clean:
 	rm -rf $(BUILD)

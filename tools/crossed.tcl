@@ -1,0 +1,326 @@
+#!/usr/bin/env tclsh
+# ---------------------------------------------------------------------------
+# crossed.tcl: block benches at the crossed corners
+# ---------------------------------------------------------------------------
+#
+# tclsh tools/crossed.tcl -config FILE -out FILE -core N BENCH ...
+
+namespace eval crossed {
+    variable signoff [expr {[info exists ::env(SIGNOFF)] ? $::env(SIGNOFF) : "signoff"}]
+    variable logs    build/crossed
+}
+
+proc crossed::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# ---------------------------------------------------------------------------
+# Corners
+# ---------------------------------------------------------------------------
+
+# Only the corners written in the file itself are swept, not the included
+# locked ones.
+proc crossed::corners {config} {
+    set corners {}
+    set text [read_text $config]
+    foreach block [lrange [split [string map [list {[[corner]]} "\x01"] $text] "\x01"] 1 end] {
+        set block [lindex [split [string map [list "\n\[" "\x02"] $block] "\x02"] 0]
+        set corner [dict create]
+        foreach key {name process vdd temp res cap} {
+            if {[regexp "(?n)^$key\\s*=\\s*\"?(\[^\"\\s\]+)\"?" $block -> value]} {
+                dict set corner $key $value
+            } else {
+                dict set corner $key -
+            }
+        }
+        lappend corners $corner
+    }
+    return $corners
+}
+
+# ---------------------------------------------------------------------------
+# One run
+# ---------------------------------------------------------------------------
+
+proc crossed::run {config core bench corner} {
+    variable signoff
+    variable logs
+
+    set log  [file join $logs $bench.$corner.log]
+    set time [file join $logs $bench.$corner.time]
+    file delete $log $time
+
+    set code 0
+    if {[catch {exec taskset -c $core /usr/bin/time -f "%U %S" -o $time \
+                    $signoff sim $config $bench --corner $corner --samples 0 \
+                    >& $log} message options]} {
+        set status [lindex [dict get $options -errorcode] 0]
+        if {$status eq "CHILDSTATUS"} {
+            set code [lindex [dict get $options -errorcode] 2]
+        } else {
+            set code -1
+            set handle [open $log a]
+            puts $handle $message
+            close $handle
+        }
+    }
+
+    set cpu 0.0
+    if {[file readable $time]} {
+        # /usr/bin/time writes a status line first when the command fails
+        set words [lrange [string trim [read_text $time]] end-1 end]
+        if {[string is double -strict [lindex $words 0]]
+            && [string is double -strict [lindex $words 1]]} {
+            set cpu [expr {[lindex $words 0] + [lindex $words 1]}]
+        }
+    }
+
+    set output [expr {[file readable $log] ? [read_text $log] : ""}]
+    set figures {}
+    set rows {}
+    set other {}
+    foreach line [split $output "\n"] {
+        set line [string trimright $line]
+        if {$line eq ""} { continue }
+        if {[string match "$bench $corner: *" $line]} {
+            set text [string range $line [string length "$bench $corner: "] end]
+            foreach pair [split [string map {", " "\x01"} $text] "\x01"] {
+                if {[regexp {^\s*([^=\s]+)=(.*)$} $pair -> name value]} {
+                    lappend figures [list $name [string trim $value]]
+                } else {
+                    lappend other $line
+                    break
+                }
+            }
+        } elseif {[string match "row *" $line]} {
+            lappend rows $line
+        } elseif {![string match "Not a sign-off.*" $line]} {
+            lappend other $line
+        }
+    }
+
+    if {$code != 0} {
+        set state "failed to run, exit $code"
+    } elseif {[llength $figures] == 0} {
+        set state "failed to run, no figure printed"
+    } else {
+        set state ran
+    }
+    return [dict create bench $bench corner $corner state $state cpu $cpu \
+                figures $figures rows $rows other $other log $log]
+}
+
+# Row lines read "row NAME, VERDICT: FIGURE (LIMIT) at CORNER".
+proc crossed::row_parts {line} {
+    if {[regexp {^row ([^,]+), ([^:]+):\s*(.*?)(?:\s+at\s+(\S+))?$} $line -> name verdict rest]} {
+        set figure $rest
+        set limit ""
+        regexp {^(.*?)\s*\(([^()]*)\)$} $rest -> figure limit
+        return [list $name $verdict $figure $limit]
+    }
+    return [list ? $line "" ""]
+}
+
+# ---------------------------------------------------------------------------
+# Results file
+# ---------------------------------------------------------------------------
+
+proc crossed::table {rows} {
+    set widths {}
+    foreach row $rows {
+        set column 0
+        foreach cell $row {
+            set width [string length $cell]
+            if {$column >= [llength $widths]} {
+                lappend widths $width
+            } elseif {$width > [lindex $widths $column]} {
+                lset widths $column $width
+            }
+            incr column
+        }
+    }
+    set lines {}
+    set first 1
+    foreach row $rows {
+        set cells {}
+        set column 0
+        foreach cell $row {
+            lappend cells [format "%-*s" [lindex $widths $column] $cell]
+            incr column
+        }
+        lappend lines [string trimright "| [join $cells { | }] |"]
+        if {$first} {
+            set rule {}
+            foreach width $widths { lappend rule [string repeat - $width] }
+            lappend lines "|-[join $rule -|-]-|"
+            set first 0
+        }
+    }
+    return [join $lines "\n"]
+}
+
+# The results file is left out of the change count, because a sweep that has
+# not been committed yet leaves it changed.
+proc crossed::commit {out} {
+    set head [string trim [exec git rev-parse HEAD]]
+    set changes 0
+    foreach line [split [exec git status --porcelain --untracked-files=no] "\n"] {
+        if {$line ne "" && [string range $line 3 end] ne $out} { incr changes }
+    }
+    switch -- $changes {
+        0       { return "$head, with no uncommitted change" }
+        1       { return "$head, with uncommitted changes to 1 tracked file" }
+        default { return "$head, with uncommitted changes to $changes tracked files" }
+    }
+}
+
+proc crossed::write {path config commit corners runs} {
+    set total 0.0
+    foreach run $runs { set total [expr {$total + [dict get $run cpu]}] }
+
+    set text "Generated by `make crossed` (tools/crossed.tcl). Do not edit.\n"
+    append text "Commit $commit.\n\n"
+
+    append text "1 Corners\n\n"
+    append text "The block benches were run with `signoff sim $config BENCH --corner NAME --samples 0`\n"
+    append text "on the schematic netlists, one run at a time on one core, at the corners below.\n\n"
+    set lines [list {Corner Process "VDD (V)" "Temp (C)" Res Cap}]
+    foreach corner $corners {
+        lappend lines [list [dict get $corner name] [dict get $corner process] \
+                           [dict get $corner vdd] [dict get $corner temp] \
+                           [dict get $corner res] [dict get $corner cap]]
+    }
+    append text [table $lines] "\n\n"
+
+    append text "2 Runs\n\n"
+    append text "Each run is listed below with its CPU time (user plus system, signoff and ngspice).\n\n"
+    set lines [list {Bench Corner State "CPU (s)"}]
+    foreach run $runs {
+        lappend lines [list [dict get $run bench] [dict get $run corner] \
+                           [dict get $run state] [format %.1f [dict get $run cpu]]]
+    }
+    lappend lines [list total "" "" [format %.1f $total]]
+    append text [table $lines] "\n\n"
+
+    append text "3 Rows not met\n\n"
+    append text "Every row that signoff did not print as met is listed below.\n\n"
+    set lines [list {Bench Corner Row Verdict Figure Limit}]
+    foreach run $runs {
+        foreach line [dict get $run rows] {
+            lassign [row_parts $line] name verdict figure limit
+            if {![string match "met*" $verdict]} {
+                lappend lines [list [dict get $run bench] [dict get $run corner] \
+                                   $name $verdict $figure $limit]
+            }
+        }
+        if {[dict get $run state] ne "ran"} {
+            lappend lines [list [dict get $run bench] [dict get $run corner] \
+                               "(every row)" [dict get $run state] "" ""]
+        }
+    }
+    if {[llength $lines] == 1} {
+        append text "None.\n\n"
+    } else {
+        append text [table $lines] "\n\n"
+    }
+
+    append text "4 Figures and rows\n\n"
+    append text "Each bench and corner gives every figure the bench printed, then every row\n"
+    append text "as signoff printed it. Other lines of the output follow the rows.\n"
+    set section 0
+    foreach run $runs {
+        incr section
+        append text "\n4.$section [dict get $run bench] at [dict get $run corner]\n\n"
+        if {[dict get $run state] ne "ran"} {
+            append text "[string totitle [dict get $run state] 0 0]. Its output is in [dict get $run log].\n\n"
+        }
+        set width 0
+        foreach figure [dict get $run figures] {
+            set width [expr {max($width, [string length [lindex $figure 0]])}]
+        }
+        foreach figure [dict get $run figures] {
+            append text [format "    %-*s = %s\n" $width {*}$figure]
+        }
+        if {[llength [dict get $run figures]] == 0} {
+            append text "    (no figure printed)\n"
+        }
+        append text "\n"
+        foreach line [dict get $run rows] {
+            append text "    $line\n"
+        }
+        if {[llength [dict get $run rows]] == 0} {
+            append text "    (no row printed)\n"
+        }
+        if {[llength [dict get $run other]] > 0} {
+            append text "\n"
+            foreach line [dict get $run other] {
+                append text "    $line\n"
+            }
+        }
+    }
+
+    set handle [open $path.tmp w]
+    puts -nonewline $handle $text
+    close $handle
+    file rename -force $path.tmp $path
+    return $total
+}
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
+
+proc crossed::main {argv} {
+    variable logs
+
+    set config ""
+    set out ""
+    set core ""
+    set benches {}
+    while {[llength $argv] > 0} {
+        set argv [lassign $argv word]
+        switch -- $word {
+            -config { set argv [lassign $argv config] }
+            -out    { set argv [lassign $argv out] }
+            -core   { set argv [lassign $argv core] }
+            default { lappend benches $word }
+        }
+    }
+    if {$config eq "" || $out eq "" || $core eq "" || [llength $benches] == 0} {
+        puts stderr "usage: tclsh tools/crossed.tcl -config FILE -out FILE -core N BENCH ..."
+        exit 2
+    }
+
+    set corners [corners $config]
+    if {[llength $corners] == 0} {
+        puts stderr "crossed: $config names no corner of its own"
+        exit 2
+    }
+
+    set commit [commit $out]
+    file mkdir $logs
+
+    set runs {}
+    set failed 0
+    foreach bench $benches {
+        foreach corner $corners {
+            set name [dict get $corner name]
+            puts "crossed: $bench at $name"
+            set run [run $config $core $bench $name]
+            puts "crossed: $bench at $name [dict get $run state],\
+                  [format %.1f [dict get $run cpu]] s"
+            if {[dict get $run state] ne "ran"} { incr failed }
+            lappend runs $run
+        }
+    }
+
+    set total [write $out $config $commit $corners $runs]
+    puts "crossed: [llength $runs] runs, $failed failed to run,\
+          [format %.1f $total] s of CPU, results in $out"
+    exit [expr {$failed > 0}]
+}
+
+crossed::main $argv
