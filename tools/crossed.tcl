@@ -45,18 +45,38 @@ proc crossed::corners {config} {
 # One run
 # ---------------------------------------------------------------------------
 
+# Every "name = value" line of the ngspice log, the values of a name that is
+# printed more than once kept in order.
+proc crossed::log_figures {path} {
+    set names {}
+    set values [dict create]
+    foreach line [split [read_text $path] "\n"] {
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $line -> name value]
+            && [string is double -strict $value]} {
+            if {![dict exists $values $name]} { lappend names $name }
+            dict lappend values $name $value
+        }
+    }
+    set figures {}
+    foreach name $names {
+        lappend figures [list $name [join [dict get $values $name] ", "]]
+    }
+    return $figures
+}
+
 proc crossed::run {config core bench corner} {
     variable signoff
     variable logs
 
-    set log  [file join $logs $bench.$corner.log]
-    set time [file join $logs $bench.$corner.time]
+    set out  [file join $logs $bench.$corner]
+    set log  $out.log
+    set time $out.time
     file delete $log $time
 
     set code 0
     if {[catch {exec taskset -c $core /usr/bin/time -f "%U %S" -o $time \
                     $signoff sim $config $bench --corner $corner --samples 0 \
-                    >& $log} message options]} {
+                    -j 1 --out $out >& $log} message options]} {
         set status [lindex [dict get $options -errorcode] 0]
         if {$status eq "CHILDSTATUS"} {
             set code [lindex [dict get $options -errorcode] 2]
@@ -78,39 +98,39 @@ proc crossed::run {config core bench corner} {
         }
     }
 
-    set output [expr {[file readable $log] ? [read_text $log] : ""}]
-    set figures {}
+    # signoff shortens its figure line, so the figures are read from the
+    # bench's own log and the line only tells whether signoff took any.
+    set printed 0
     set rows {}
     set other {}
+    set output [expr {[file readable $log] ? [read_text $log] : ""}]
     foreach line [split $output "\n"] {
         set line [string trimright $line]
-        if {$line eq ""} { continue }
-        if {[string match "$bench $corner: *" $line]} {
-            set text [string range $line [string length "$bench $corner: "] end]
-            foreach pair [split [string map {", " "\x01"} $text] "\x01"] {
-                if {[regexp {^\s*([^=\s]+)=(.*)$} $pair -> name value]} {
-                    lappend figures [list $name [string trim $value]]
-                } else {
-                    lappend other $line
-                    break
-                }
-            }
+        if {$line eq "" || [string match "Not a sign-off.*" $line]} { continue }
+        if {[string match "$bench $corner: *=*" $line]} {
+            set printed 1
         } elseif {[string match "row *" $line]} {
             lappend rows $line
-        } elseif {![string match "Not a sign-off.*" $line]} {
+        } else {
             lappend other $line
         }
     }
 
+    set figures {}
+    set runlog [file join $out spec $bench $corner run.log]
+    if {[file readable $runlog]} {
+        set figures [log_figures $runlog]
+    }
+
     if {$code != 0} {
         set state "failed to run, exit $code"
-    } elseif {[llength $figures] == 0} {
+    } elseif {!$printed || [llength $figures] == 0} {
         set state "failed to run, no figure printed"
     } else {
         set state ran
     }
     return [dict create bench $bench corner $corner state $state cpu $cpu \
-                figures $figures rows $rows other $other log $log]
+                figures $figures rows $rows other $other log $log runlog $runlog]
 }
 
 # Row lines read "row NAME, VERDICT: FIGURE (LIMIT) at CORNER".
@@ -228,8 +248,9 @@ proc crossed::write {path config commit corners runs} {
     }
 
     append text "4 Figures and rows\n\n"
-    append text "Each bench and corner gives every figure the bench printed, then every row\n"
-    append text "as signoff printed it. Other lines of the output follow the rows.\n"
+    append text "Each bench and corner gives every figure that the bench printed in its ngspice\n"
+    append text "log (every value of a figure printed more than once), then every row as signoff\n"
+    append text "printed it. Any other line of signoff's output follows the rows.\n"
     set section 0
     foreach run $runs {
         incr section
