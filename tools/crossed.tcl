@@ -42,6 +42,38 @@ proc crossed::corners {config} {
 }
 
 # ---------------------------------------------------------------------------
+# Rows
+# ---------------------------------------------------------------------------
+
+# Rows of the configuration and the files it includes, with the corners and
+# samples that each row names for itself.
+proc crossed::rows {config} {
+    set rows [dict create]
+    set path $config
+    while {$path ne ""} {
+        set text [read_text $path]
+        set path ""
+        regexp {(?n)^include\s*=\s*"([^"]+)"} $text -> path
+        foreach block [lrange [split [string map [list {[[spec]]} "\x01"] $text] "\x01"] 1 end] {
+            set block [lindex [split [string map [list "\n\[" "\x02"] $block] "\x02"] 0]
+            if {![regexp {(?n)^name\s*=\s*"([^"]+)"} $block -> name]} { continue }
+            set row [dict create figure "" corners "" samples ""]
+            if {[regexp {(?n)^figure\s*=\s*"([^"]+)"} $block -> figure]} {
+                dict set row figure $figure
+            }
+            if {[regexp {(?n)^corners\s*=\s*\[([^\]]*)\]} $block -> corners]} {
+                dict set row corners [string map {\" "" , " "} $corners]
+            }
+            if {[regexp {(?n)^samples\s*=\s*(\d+)} $block -> samples]} {
+                dict set row samples $samples
+            }
+            dict set rows $name $row
+        }
+    }
+    return $rows
+}
+
+# ---------------------------------------------------------------------------
 # One run
 # ---------------------------------------------------------------------------
 
@@ -71,7 +103,7 @@ proc crossed::run {config core bench corner} {
     set out  [file join $logs $bench.$corner]
     set log  $out.log
     set time $out.time
-    file delete $log $time
+    file delete -force $out $log $time
 
     set code 0
     if {[catch {exec taskset -c $core /usr/bin/time -f "%U %S" -o $time \
@@ -122,10 +154,20 @@ proc crossed::run {config core bench corner} {
         set figures [log_figures $runlog]
     }
 
-    if {$code != 0} {
+    # signoff sim also exits 1 when a row is missed, which is a result and not
+    # a failure, so exit 1 counts as a run only with a row not met.
+    set unmet 0
+    foreach line $rows {
+        if {![string match "met*" [lindex [row_parts $line] 1]]} { incr unmet }
+    }
+    if {$code != 0 && !($code == 1 && $unmet > 0)} {
         set state "failed to run, exit $code"
     } elseif {!$printed || [llength $figures] == 0} {
         set state "failed to run, no figure printed"
+    } elseif {$unmet == 1} {
+        set state "ran, 1 row not met"
+    } elseif {$unmet > 1} {
+        set state "ran, $unmet rows not met"
     } else {
         set state ran
     }
@@ -197,7 +239,7 @@ proc crossed::commit {out} {
     }
 }
 
-proc crossed::write {path config commit corners runs} {
+proc crossed::write {path config commit corners rows runs} {
     set total 0.0
     foreach run $runs { set total [expr {$total + [dict get $run cpu]}] }
 
@@ -226,25 +268,43 @@ proc crossed::write {path config commit corners runs} {
     append text [table $lines] "\n\n"
 
     append text "3 Rows not met\n\n"
-    append text "Every row that signoff did not print as met is listed below.\n\n"
-    set lines [list {Bench Corner Row Verdict Figure Limit}]
+    append text "Every row that signoff did not print as met is listed below. Note that `--corner`\n"
+    append text "judges every row at the named corner, also a row that sign-off holds at fewer\n"
+    append text "corners (its own corners are given in the last column).\n\n"
+    set lines [list {Bench Corner Row Verdict Figure Limit "Own corners"}]
     foreach run $runs {
         foreach line [dict get $run rows] {
             lassign [row_parts $line] name verdict figure limit
             if {![string match "met*" $verdict]} {
+                set own every
+                if {[dict exists $rows $name] && [dict get $rows $name corners] ne ""} {
+                    set own [join [dict get $rows $name corners] ", "]
+                }
                 lappend lines [list [dict get $run bench] [dict get $run corner] \
-                                   $name $verdict $figure $limit]
+                                   $name $verdict $figure $limit $own]
             }
         }
-        if {[dict get $run state] ne "ran"} {
+        if {![string match "ran*" [dict get $run state]]} {
             lappend lines [list [dict get $run bench] [dict get $run corner] \
-                               "(every row)" [dict get $run state] "" ""]
+                               "(every row)" [dict get $run state] "" "" ""]
         }
     }
     if {[llength $lines] == 1} {
         append text "None.\n\n"
     } else {
         append text [table $lines] "\n\n"
+    }
+
+    set benches {}
+    foreach run $runs { lappend benches [dict get $run bench] }
+    set sampled {}
+    dict for {name row} $rows {
+        set bench [lindex [split [dict get $row figure] .] 0]
+        if {[dict get $row samples] ne "" && $bench in $benches} { lappend sampled $name }
+    }
+    if {[llength $sampled] > 0} {
+        append text "Rows over mismatch samples are left out by `--samples 0`:\n"
+        append text "[join $sampled {, }].\n\n"
     }
 
     append text "4 Figures and rows\n\n"
@@ -255,7 +315,7 @@ proc crossed::write {path config commit corners runs} {
     foreach run $runs {
         incr section
         append text "\n4.$section [dict get $run bench] at [dict get $run corner]\n\n"
-        if {[dict get $run state] ne "ran"} {
+        if {![string match "ran*" [dict get $run state]]} {
             append text "[string totitle [dict get $run state] 0 0]. Its output is in [dict get $run log].\n\n"
         }
         set width 0
@@ -316,6 +376,7 @@ proc crossed::main {argv} {
     }
 
     set corners [corners $config]
+    set rows [rows $config]
     if {[llength $corners] == 0} {
         puts stderr "crossed: $config names no corner of its own"
         exit 2
@@ -333,12 +394,12 @@ proc crossed::main {argv} {
             set run [run $config $core $bench $name]
             puts "crossed: $bench at $name [dict get $run state],\
                   [format %.1f [dict get $run cpu]] s"
-            if {[dict get $run state] ne "ran"} { incr failed }
+            if {![string match "ran*" [dict get $run state]]} { incr failed }
             lappend runs $run
         }
     }
 
-    set total [write $out $config $commit $corners $runs]
+    set total [write $out $config $commit $corners $rows $runs]
     puts "crossed: [llength $runs] runs, $failed failed to run,\
           [format %.1f $total] s of CPU, results in $out"
     exit [expr {$failed > 0}]

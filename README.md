@@ -64,13 +64,15 @@ runs sharing the eight cores, and the whole `make test` took 60 minutes. The
 
 ## 3 Use
 
-Two commands cover normal work. Both build what they need first (xschem
+Two commands cover normal work, and a third runs the block testbenches at
+crossed corners outside CI. Each builds what it needs first (xschem
 netlists, the sequencer's gate netlist and the rail bench's save list).
 
-| Command     | What it does |
-|-------------|--------------|
-| `make rail` | Runs the rail testbench at the typical corner and prints its figures |
-| `make test` | Runs the stress routine's tests, prints signoff/pending and runs `signoff run` on the whole configuration |
+| Command        | What it does |
+|----------------|--------------|
+| `make rail`    | Runs the rail testbench at the typical corner and prints its figures |
+| `make test`    | Runs the stress routine's tests, prints signoff/pending and runs `signoff run` on the whole configuration |
+| `make crossed` | Runs each block testbench once at four crossed corners and writes doc/crossed_corners.txt (outside CI, about one hour of one core) |
 
 The project needs the machine's `signoff` command, which is its sign-off. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -82,15 +84,17 @@ kit under `$PDK_ROOT`.
 
 The sources are laid out as follows.
 
-| Path                      | Contents |
-|---------------------------|----------|
-| xschem/                   | Leaf schematics: nb_clkgen, nb_stage, nb_pump, nb_divider, nb_comparator |
-| spice/nest_boost.spice    | Top level above the leaves, with the estimated wire loads |
-| rtl/                      | Sequencer RTL and its synthesis rules |
-| benches/                  | ngspice testbenches, one per block and one for the rail |
-| tools/stress.tcl          | Device stress from the netlists and a raw file |
-| tools/synth_seq.tcl       | Yosys synthesis of the sequencer |
-| tools/gate_spice.tcl      | Gate netlist to SPICE subcircuit |
-| tests/                    | tcltest cases of the stress routine |
-| signoff/                  | Sign-off configuration, locked limits and the pending list |
-| doc/                      | Design review and design notes |
+| Path                       | Contents |
+|----------------------------|----------|
+| xschem/                    | Leaf schematics: nb_clkgen, nb_stage, nb_pump, nb_divider, nb_comparator |
+| spice/nest_boost.spice     | Top level above the leaves, with the estimated wire loads |
+| rtl/                       | Sequencer RTL and its synthesis rules |
+| benches/                   | ngspice testbenches, one per block and one for the rail |
+| tools/stress.tcl           | Device stress from the netlists and a raw file |
+| tools/synth_seq.tcl        | Yosys synthesis of the sequencer |
+| tools/gate_spice.tcl       | Gate netlist to SPICE subcircuit |
+| tests/                     | tcltest cases of the stress routine |
+| tests/crossed/crossed.toml | Crossed corners over the sign-off configuration, kept out of CI |
+| tools/crossed.tcl          | Crossed-corner sweep of the block testbenches |
+| signoff/                   | Sign-off configuration, locked limits and the pending list |
+| doc/                       | Design review, design notes and the crossed-corner results |
