@@ -18,7 +18,7 @@ SAVES     := $(SAVED:%=$(BUILD)/%_saves.spice)
 
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists layout kit-cells saves test test-stress signoff pending rail clean
+.PHONY: all netlists layout kit-cells saves test test-stress signoff pending rail crossed clean
 
 all: netlists layout seq kit-cells $(SAVES)
 
@@ -102,6 +102,19 @@ pending:
 test: all test-stress
 	$(MAKE) --no-print-directory pending
 	$(MAKE) --no-print-directory signoff
+
+# ---------------------------------------------------------------------------
+# Crossed corners, outside CI
+# ---------------------------------------------------------------------------
+# Every block bench runs once at each corner of the crossed configuration.
+# The configuration stays out of signoff/ because CI runs every file there.
+CROSSED_CONFIG  := tests/crossed/crossed.toml
+CROSSED_BENCHES := clkgen stage pump divider comparator
+CROSSED_CORE    := 6
+
+crossed: all
+	SIGNOFF=$(SIGNOFF) $(TCLSH) tools/crossed.tcl -config $(CROSSED_CONFIG) \
+	  -out doc/crossed_corners.txt -core $(CROSSED_CORE) $(CROSSED_BENCHES)
 
 clean:
 	rm -rf $(BUILD)
