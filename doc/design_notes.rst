@@ -105,19 +105,24 @@ now part of busy, and the same sweep passes.
 4.3 Sequencer clock while regulating
 ------------------------------------
 
-The rail run with the pump core of 5.8 took 273 s of CPU for its first 8 us
-at tt, and 29 s with the sequencer replaced by ideal sources (a timing
-experiment only, scratch copies of the rail deck). A standby-only run took
-99 s, so each microsecond with the sequencer clocked cost about 70 s, and a
-whole rail run about 45 minutes. Every one of the 17 flops toggled its
-clock nodes on every edge, although none of them changes while the rail
-regulates. A third clock gate now stops the flops once READY is up, with
-both synchroniser stages and the raw EN high, and the raw EN restarts it,
-so the synchronisers see a fall of EN on the same edges as before. In
-Icarus, the new RTL and its gate netlist (kit functional models) gave the
-same outputs as the previous RTL at every change over 3,000 random enable
-periods with short pulses, re-enables inside the tail and resets, for two
-seeds (scratch testbench outside the sign-off).
+A rail run at tt spent about four fifths of its CPU time in the sequencer:
+the first 25 us took 1,087 s with the sequencer and 232 s with it replaced
+by ideal sources (a timing experiment only, scratch copies of the rail
+deck). Every one of the 17 flops toggled its clock nodes on every edge,
+although none of them changes while the rail regulates. A third clock gate
+now stops the flops once READY is up, with both synchroniser stages and the
+raw EN high, and the raw EN restarts it, so the synchronisers see a fall of
+EN on the same edges as before. In Icarus, the new RTL and its gate netlist
+(kit functional models) gave the same outputs as the previous RTL at every
+change over 3,000 random enable periods with short pulses, re-enables inside
+the tail and resets, for two seeds (scratch testbench outside the sign-off).
+
+The gate did not shorten the run. A whole rail run at tt took 39 minutes of
+CPU with it and about 40 minutes without it, eight runs sharing the cores,
+because ngspice evaluates every device at every time point whether it
+switches or not (matrix load was 183 s of 245 s in an 8 us scratch run).
+The gate stays, because it also stops the flops' switching current while
+the rail regulates.
 
 5 Pump core
 ===========
@@ -282,3 +287,48 @@ with eight rail runs sharing eight cores (sign-off run of commit 4217d8f).
 The target is still missed and stands on signoff/pending. The sequencer's
 829 transistors are most of the load, so a smaller sequencer is the next
 step.
+
+6.2 Run time at the default tolerance
+-------------------------------------
+
+At the default tolerance a whole rail run takes 39 to 43 minutes of one core
+at each corner with eight runs sharing the cores (`signoff sim` runs of this
+build). Scratch copies of the rail deck at tt gave the split below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck, first 8 us at tt
+     - CPU (s)
+   * - default, 10 ns largest step
+     - 273
+   * - 5 ns largest step
+     - 268
+   * - 2 ns largest step
+     - 305
+   * - `.option bypass=1`
+     - 256
+   * - standby only (EN low)
+     - 99
+   * - sequencer replaced by ideal sources
+     - 29
+
+Matrix load, which is device evaluation, took 183 s of 245 s, and the
+sequencer holds about 800 of the 1,200 transistors. Over the first 25 us
+bypass saved 12% (990 s against 1,123 s). It is not used, because its effect
+on the rail's figures was not measured in full. The locked rows need eleven
+rail runs and the project rows six more re-enable and reset runs, so the
+whole sign-off is well above its 45 minute aim (see the README).
+
+6.3 Sequencer flops losing their state in a long step
+-----------------------------------------------------
+
+At ff_hot, in a quiet window between bursts, one 10 ns step took every
+sequencer flop to its reset state with no input moving: PRE_N and PRE_O rose
+together at 16.1 us with EN high and VOUT fell to VDD (rail run, ff_hot,
+default tolerance). The same deck run again to 16.3 us with more nets saved
+did not repeat it, so the event follows the step sequence, not the circuit.
+In the reset bench a 10 ns step lost the tail count after a reset at tt, so
+DIV_EN never fell. The rail bench now holds the step to 5 ns, which cost no
+time in the scratch runs above, and the re-enable and reset benches to 2 ns.
+The rail at ff_hot then regulated (5.994 V mean, 92.6 mV ripple).
