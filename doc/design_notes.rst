@@ -270,6 +270,20 @@ pair's p-well cannot forward-bias into its deep n-well, which sits on the
 same net (5.9), and the cascode p-wells sit below the deep n-well on CAS,
 because each is the source of an NMOS whose gate is CAS.
 
+5.12 Boosted NMOS gate left high through the exit
+-------------------------------------------------
+
+The re-enable bench at tt read stress_v = 5.53 V, across gate and source of
+MN1 in stage 4 at 8.16 us, 0.5 us into the restart at the minimum off time
+(`signoff sim`, reenable, tt, extracted core). The clamps MLA and MLB hold
+one gate node at VIN while the other one is high, so when the clock stopped
+the node that was high last (NGA of stage 4 at 4.55 V) stayed there while
+the stage collapsed to 1.85 V. The first PH1 edge of the restart lifted it
+to 6.2 V with A pushed below VDD. Each stage now has two more exit switches,
+MSNA and MSNB (1/0.5 um PMOS on W, gate on G), that tie NGA and NGB to VIN
+whenever the other switches close. The drawn core passes drc and lvs with
+them (`signoff run signoff/nb_pump.toml --only drc,lvs,pex`).
+
 6 Rail testbench
 ================
 

@@ -17,6 +17,7 @@ set sizes {
        MWG      3     0.5  1
        MSA      2     0.5  1
        MSO      6     0.5  1
+       MSN      1     0.5  1
        MPA      0.42  1    1
        MPB      0.42  8    1
        MKA      2     0.5  1
@@ -437,14 +438,15 @@ proc draw_stage {} {
         {MCH2 MCH {gb1 gb gb} gb1 MCH1 MCH {VOUT gb1 gb1} VOUT}]
 
     # ------------------------------------------------------------ switch well
-    set c2 [channel C1 [expr {$y2 + 0.7}] {x xb VSS g gb g1 g2 gb1 VOUT a b w VIN pga pgb}]
+    set c2 [channel C1 [expr {$y2 + 0.7}] {x xb VSS g gb g1 g2 gb1 VOUT a b w VIN pga pgb nga ngb}]
     set y [expr {$c2 + 1.3 + 0.31}]
     set middle {MCG1 MCG {w g1 g1} MPA MPA {w gb g} MWO MWO {VOUT VIN w}
                 MWG MWG {VOUT g w} MSO MSO {VOUT g VIN} MPB MPB {w g gb}}
     set sides  {MKA MKA {pga pgb VOUT} MKB MKA {VOUT pga pgb}
                 MSA MSA {a g VIN}      MSB MSA {VIN g b}
                 MWA MWA {a pga w}      MWB MWA {w pgb b}
-                MP1 MP1 {a pga VOUT}   MP2 MP1 {VOUT pgb b}}
+                MP1 MP1 {a pga VOUT}   MP2 MP1 {VOUT pgb b}
+                MSNA MSN {nga g VIN}   MSNB MSN {VIN g ngb}}
     set widths {}
     foreach {name key nets} $middle { lappend widths [width p $key] }
     set x [expr {$axis - [span $widths 1.0] / 2.0}]

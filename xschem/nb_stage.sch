@@ -243,6 +243,44 @@ C {devices/lab_pin.sym} 960 -230 0 1 {name=l50 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 960 -260 0 1 {name=l51 sig_type=std_logic lab=w}
 C {devices/lab_pin.sym} 920 -260 0 0 {name=l52 sig_type=std_logic lab=g}
 T {keeps VOUT at or above VIN while VOUT discharges} 1000 -248 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1240 -260 0 0 {name=MSNA
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1260 -290 0 1 {name=l230 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1260 -230 0 1 {name=l231 sig_type=std_logic lab=nga}
+C {devices/lab_pin.sym} 1260 -260 0 1 {name=l232 sig_type=std_logic lab=w}
+C {devices/lab_pin.sym} 1220 -260 0 0 {name=l233 sig_type=std_logic lab=g}
+T {pulls NGA to VIN in the exit, so no boosted gate is left above a collapsed stage} 1300 -248 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1540 -260 0 0 {name=MSNB
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1560 -290 0 1 {name=l234 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1560 -230 0 1 {name=l235 sig_type=std_logic lab=ngb}
+C {devices/lab_pin.sym} 1560 -260 0 1 {name=l236 sig_type=std_logic lab=w}
+C {devices/lab_pin.sym} 1520 -260 0 0 {name=l237 sig_type=std_logic lab=g}
+T {as MSNA} 1600 -248 0 0 0.15 0.15 {}
 L 4 300 -138 800 -138 {}
 T {Gate latch and clamps} 300 -160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 340 -60 0 0 {name=MPA
