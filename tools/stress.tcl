@@ -370,6 +370,64 @@ proc stress::column {names net globals} {
     error "net $net is not in the raw file"
 }
 
+# Worst stress of every device over one chunk of points. It runs in a proc
+# of its own, where Tcl compiles local variables into slots: in the chunk
+# loop's frame the same code took about two minutes for a rail run.
+proc stress::scan_chunk {values stride columns worst} {
+    variable terminal_names
+    set count [expr {[llength $values] / $stride}]
+    set device_index 0
+    foreach indices $columns {
+        lassign [lindex $worst $device_index] best best_time best_pair
+        if {[llength $indices] == 4 && -1 ni $indices} {
+            # four terminals, none on ground: the spread from expr alone
+            lassign $indices d g s b
+            for {set base 0} {$base < $count * $stride} {incr base $stride} {
+                set vd [lindex $values [expr {$base + $d}]]
+                set vg [lindex $values [expr {$base + $g}]]
+                set vs [lindex $values [expr {$base + $s}]]
+                set vb [lindex $values [expr {$base + $b}]]
+                if {max($vd, $vg, $vs, $vb) - min($vd, $vg, $vs, $vb) > $best} {
+                    set terminal_values [list $vd $vg $vs $vb]
+                    set high [tcl::mathfunc::max {*}$terminal_values]
+                    set low [tcl::mathfunc::min {*}$terminal_values]
+                    set best [expr {$high - $low}]
+                    set best_time [lindex $values $base]
+                    set best_pair [list \
+                        [lindex $terminal_names [lsearch -exact -real $terminal_values $high]] \
+                        [lindex $terminal_names [lsearch -exact -real $terminal_values $low]]]
+                }
+            }
+            lset worst $device_index [list $best $best_time $best_pair]
+            incr device_index
+            continue
+        }
+        for {set point 0} {$point < $count} {incr point} {
+            set base [expr {$point * $stride}]
+            set terminal_values {}
+            foreach index $indices {
+                if {$index < 0} {
+                    lappend terminal_values 0.0
+                } else {
+                    lappend terminal_values [lindex $values [expr {$base + $index}]]
+                }
+            }
+            set high [tcl::mathfunc::max {*}$terminal_values]
+            set low [tcl::mathfunc::min {*}$terminal_values]
+            if {$high - $low > $best} {
+                set best [expr {$high - $low}]
+                set best_time [lindex $values $base]
+                set best_pair [list \
+                    [lindex $terminal_names [lsearch -exact -real $terminal_values $high]] \
+                    [lindex $terminal_names [lsearch -exact -real $terminal_values $low]]]
+            }
+        }
+        lset worst $device_index [list $best $best_time $best_pair]
+        incr device_index
+    }
+    return $worst
+}
+
 # Worst stress of every device: list of {stress device time pair}, worst first.
 proc stress::measure {netlist raw} {
     variable terminal_names
@@ -400,34 +458,7 @@ proc stress::measure {netlist raw} {
             }
             set first 0
         }
-        set stride [dict get $header variables]
-        set count [expr {[llength $values] / $stride}]
-        set device_index 0
-        foreach indices $columns {
-            lassign [lindex $worst $device_index] best best_time best_pair
-            for {set point 0} {$point < $count} {incr point} {
-                set base [expr {$point * $stride}]
-                set terminal_values {}
-                foreach index $indices {
-                    if {$index < 0} {
-                        lappend terminal_values 0.0
-                    } else {
-                        lappend terminal_values [lindex $values [expr {$base + $index}]]
-                    }
-                }
-                set high [tcl::mathfunc::max {*}$terminal_values]
-                set low [tcl::mathfunc::min {*}$terminal_values]
-                if {$high - $low > $best} {
-                    set best [expr {$high - $low}]
-                    set best_time [lindex $values $base]
-                    set best_pair [list \
-                        [lindex $terminal_names [lsearch -exact -real $terminal_values $high]] \
-                        [lindex $terminal_names [lsearch -exact -real $terminal_values $low]]]
-                }
-            }
-            lset worst $device_index [list $best $best_time $best_pair]
-            incr device_index
-        }
+        set worst [stress::scan_chunk $values [dict get $header variables] $columns $worst]
     }
 
     set result {}
