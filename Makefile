@@ -6,6 +6,10 @@ BUILD     := build
 XSCHEM    := xschem
 TCLSH     ?= tclsh
 SIGNOFF   ?= signoff
+# The eleven rail runs and six re-enable and reset runs are all started at
+# once and share the cores: with one run a core the rail runs came in two
+# waves, and the second wave set the length of the whole sign-off.
+SIGNOFF_JOBS ?= 16
 CONFIG    := signoff/nest_boost.toml
 CONFIGS   := signoff/nb_pump.toml $(CONFIG)
 CELLS     := nb_clkgen nb_stage nb_pump nb_divider nb_comparator
@@ -93,7 +97,7 @@ test-stress:
 # Every configuration runs whole, and the target fails if any of them did.
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config || status=1; \
+	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; exit $$status
 
 pending:

@@ -36,10 +36,13 @@ vmark_load mark_load 0 {iload}
 xnb vdd vss clk rst_n en vref pdis vout ready nest_boost
 
 * EN rises at 5 us, once the exit that follows reset has ended in standby.
-* The step is held to 5 ns: in a quiet window between bursts at ff_hot, one
-* 10 ns step took every sequencer flop to its reset state with no input
-* moving. The cap costs no time at tt.
-.options klu
+* The step is held to 5 ns, as it was when the flops were first seen to
+* lose their state (design note 6.3).
+* xmu = 0.45 damps the trapezoidal rule. At the plain 0.5 every logic node of
+* the transistor sequencer rang from step to step by about 40 uV, never
+* decaying, and a flop now and then jumped to its other state within one
+* step, with its clock stopped and its input steady (design note 6.4).
+.options klu xmu=0.45
 .tran 10n {ten+45u} 0 5n
 
 * Saved nets: figures, then every 5 V device terminal for the stress routine

@@ -46,7 +46,11 @@ bload    vout      0         i = {iload} * v(en_src) / {vdd}
 * --------------------------------------------------------------- rail
 xnb      vdd vss clk rst_n en vref pdis vout ready nest_boost
 
-.options klu
+* xmu = 0.45 damps the trapezoidal rule. At the plain 0.5 every logic node of
+* the transistor sequencer rang from step to step by about 40 uV, never
+* decaying, and a flop now and then jumped to its other state within one
+* step, with its clock stopped and its input steady (design note 6.4).
+.options klu xmu=0.45
 * The maximum step is 2 ns, as in the reset testbench, where the default
 * 10 ns let the transistor sequencer's flops lose their state at clock edges.
 .tran 10n 24u 0 2n

@@ -40,7 +40,11 @@ vmark    mark_rst  0         {trst}
 * --------------------------------------------------------------- rail
 xnb      vdd vss clk rst_n en vref pdis vout ready nest_boost
 
-.options klu
+* xmu = 0.45 damps the trapezoidal rule. At the plain 0.5 every logic node of
+* the transistor sequencer rang from step to step by about 40 uV, never
+* decaying, and a flop now and then jumped to its other state within one
+* step, with its clock stopped and its input steady (design note 6.4).
+.options klu xmu=0.45
 * The maximum step is 2 ns. With the default 10 ns the transistor
 * sequencer's tail counter lost its count at clock edges after a reset
 * (tt), so DIV_EN never fell.

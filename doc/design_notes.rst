@@ -346,3 +346,57 @@ In the reset bench a 10 ns step lost the tail count after a reset at tt, so
 DIV_EN never fell. The rail bench now holds the step to 5 ns, which cost no
 time in the scratch runs above, and the re-enable and reset benches to 2 ns.
 The rail at ff_hot then regulated (5.994 V mean, 92.6 mV ripple).
+
+6.4 Trapezoidal ringing that flipped single flops
+-------------------------------------------------
+
+The 5 ns step of 6.3 did not cure the lost states. The sign-off run of commit
+8976188 read a ripple of 2002 mV at ss_cold, and the same deck run here
+(`signoff sim`, rail, ss_cold) gave a mean of 4.53 V: at 23.23 us the flop
+that drives CMP_EN and DIV_EN fell from 1 to 0 within one 1.56 ns step, with
+its clock stopped, its D input high, SET_B at 1.62 V and no other flop moving.
+The divider opened and the clock driver stopped with READY still high. The
+run repeats bit for bit on this machine, so a copy with the flop's inner nets
+saved showed the step. For tens of steps before it, every logic node of the
+sequencer alternated in sign from one step to the next by 40 to 50 uV and
+never decayed, which is the trapezoidal rule's undamped mode on nodes of a
+few femtofarads. Their charge is far below chgtol, so the truncation error
+test never sees them, and at the step where VOUT moved the Newton solution
+landed in the latch's other state. Two scratch runs at tt with the supply at
+1.62 V lost flops in the same way: with a 10 ns step PRE_O, DIV_EN and PRE_N
+changed at 21.5 us, and with the sequencer's clock gates rewired (a timing
+trial) PRE_O rose alone at 23.9 us.
+
+ngspice's xmu option damps the trapezoidal rule: with xmu = 0.45 the undamped
+mode shrinks by a factor of 0.82 in every step. The three decks that lost a
+flop ran through with xmu = 0.45 and kept every state. The same 25 us deck at
+tt gave the figures below (scratch runs of this build, 1.62 V supply).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 15 to 25 us
+     - xmu = 0.5
+     - xmu = 0.45
+   * - Mean VOUT (V)
+     - 5.9929
+     - 5.9928
+   * - Settling time (us)
+     - 6.866
+     - 6.865
+   * - Ripple (mV)
+     - 53.9
+     - 59.0
+   * - Newton iterations
+     - 163,983
+     - 144,801
+   * - Rejected time points
+     - 8,219
+     - 6,074
+
+The ripple over a 10 us window is set by where the few largest bursts fall
+against the clock, and it moved by 9%; which of the two is nearer the truth
+was not measured. The option is kept because the plain rule loses the
+sequencer's state, not for the time it saves. It is set in the three decks
+that hold the transistor sequencer (rail, reenable, reset); the block
+benches, which have no flop, run the plain rule.

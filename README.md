@@ -4,6 +4,10 @@ Nest-boost is a regulated 6.0 V charge-pump rail for SKY130, run from one
 1.8 V supply, for the gate of a high-side NMOS load switch. A four-stage
 cross-coupled pump with bulk-potential biasing is driven by a non-overlapping
 two-phase clock and regulated by a hysteretic comparator that gates the clock.
+The gates of each stage's pump pair are bootstrapped by a supply beyond their
+stage window, the PMOS gates from two gate phases of the clock driver and the
+NMOS gates from the opposite pump phase, so that both devices of a pair stay
+fully on through the slow, cold corner.
 On disable, exit precharge ties every pumping node and stage output to its own
 stage's input while VOUT is tied to VDD, so the chain collapses together and
 no 5 V device is left between a boosted node and a collapsed one. A
