@@ -370,15 +370,25 @@ proc stress::column {names net globals} {
     error "net $net is not in the raw file"
 }
 
+# Record of a new worst point: {spread time {high_terminal low_terminal}}.
+proc stress::record {terminal_values time} {
+    variable terminal_names
+    set high [tcl::mathfunc::max {*}$terminal_values]
+    set low [tcl::mathfunc::min {*}$terminal_values]
+    return [list [expr {$high - $low}] $time [list \
+        [lindex $terminal_names [lsearch -exact -real $terminal_values $high]] \
+        [lindex $terminal_names [lsearch -exact -real $terminal_values $low]]]]
+}
+
 # Worst stress of every device over one chunk of points. It runs in a proc
 # of its own, where Tcl compiles local variables into slots: in the chunk
 # loop's frame the same code took about two minutes for a rail run.
 proc stress::scan_chunk {values stride columns worst} {
-    variable terminal_names
     set count [expr {[llength $values] / $stride}]
     set device_index 0
     foreach indices $columns {
-        lassign [lindex $worst $device_index] best best_time best_pair
+        set record [lindex $worst $device_index]
+        set best [lindex $record 0]
         if {[llength $indices] == 4 && -1 ni $indices} {
             # four terminals, none on ground: the spread from expr alone
             lassign $indices d g s b
@@ -388,41 +398,27 @@ proc stress::scan_chunk {values stride columns worst} {
                 set vs [lindex $values [expr {$base + $s}]]
                 set vb [lindex $values [expr {$base + $b}]]
                 if {max($vd, $vg, $vs, $vb) - min($vd, $vg, $vs, $vb) > $best} {
-                    set terminal_values [list $vd $vg $vs $vb]
-                    set high [tcl::mathfunc::max {*}$terminal_values]
-                    set low [tcl::mathfunc::min {*}$terminal_values]
-                    set best [expr {$high - $low}]
-                    set best_time [lindex $values $base]
-                    set best_pair [list \
-                        [lindex $terminal_names [lsearch -exact -real $terminal_values $high]] \
-                        [lindex $terminal_names [lsearch -exact -real $terminal_values $low]]]
+                    set record [stress::record [list $vd $vg $vs $vb] [lindex $values $base]]
+                    set best [lindex $record 0]
                 }
             }
-            lset worst $device_index [list $best $best_time $best_pair]
-            incr device_index
-            continue
-        }
-        for {set point 0} {$point < $count} {incr point} {
-            set base [expr {$point * $stride}]
-            set terminal_values {}
-            foreach index $indices {
-                if {$index < 0} {
-                    lappend terminal_values 0.0
-                } else {
-                    lappend terminal_values [lindex $values [expr {$base + $index}]]
+        } else {
+            for {set base 0} {$base < $count * $stride} {incr base $stride} {
+                set terminal_values {}
+                foreach index $indices {
+                    if {$index < 0} {
+                        lappend terminal_values 0.0
+                    } else {
+                        lappend terminal_values [lindex $values [expr {$base + $index}]]
+                    }
+                }
+                if {[tcl::mathfunc::max {*}$terminal_values] - [tcl::mathfunc::min {*}$terminal_values] > $best} {
+                    set record [stress::record $terminal_values [lindex $values $base]]
+                    set best [lindex $record 0]
                 }
             }
-            set high [tcl::mathfunc::max {*}$terminal_values]
-            set low [tcl::mathfunc::min {*}$terminal_values]
-            if {$high - $low > $best} {
-                set best [expr {$high - $low}]
-                set best_time [lindex $values $base]
-                set best_pair [list \
-                    [lindex $terminal_names [lsearch -exact -real $terminal_values $high]] \
-                    [lindex $terminal_names [lsearch -exact -real $terminal_values $low]]]
-            }
         }
-        lset worst $device_index [list $best $best_time $best_pair]
+        lset worst $device_index $record
         incr device_index
     }
     return $worst
