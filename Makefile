@@ -6,10 +6,6 @@ BUILD     := build
 XSCHEM    := xschem
 TCLSH     ?= tclsh
 SIGNOFF   ?= signoff
-# The eleven rail runs and six re-enable and reset runs are all started at
-# once and share the cores: with one run a core the rail runs came in two
-# waves, and the second wave set the length of the whole sign-off.
-SIGNOFF_JOBS ?= 16
 CONFIG    := signoff/nest_boost.toml
 CONFIGS   := signoff/nb_pump.toml $(CONFIG)
 CELLS     := nb_clkgen nb_stage nb_pump nb_divider nb_comparator
@@ -22,7 +18,7 @@ SAVES     := $(SAVED:%=$(BUILD)/%_saves.spice)
 
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists layout kit-cells saves test test-stress signoff pending rail crossed clean
+.PHONY: all netlists layout kit-cells saves test test-stress signoff pending results rail crossed clean
 
 all: netlists layout seq kit-cells $(SAVES)
 
@@ -97,12 +93,16 @@ test-stress:
 # Every configuration runs whole, and the target fails if any of them did.
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
-	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || status=1; \
+	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# The README's results table, from the last whole sign-off run
+results:
+	$(TCLSH) tools/results_table.tcl $(CONFIG) $(BUILD)/signoff/nest_boost/spec/values.csv
 
 test: all test-stress
 	$(MAKE) --no-print-directory pending

@@ -396,7 +396,71 @@ tt gave the figures below (scratch runs of this build, 1.62 V supply).
 
 The ripple over a 10 us window is set by where the few largest bursts fall
 against the clock, and it moved by 9%; which of the two is nearer the truth
-was not measured. The option is kept because the plain rule loses the
+was not measured. The whole rail deck with xmu = 0.45 then regulated at all
+three corners with no flop lost (`signoff sim`, rail, commit 225cd57, one run
+a corner): 6.004 V and 61.0 mV at tt, 5.997 V and 50.0 mV at ss_cold, and
+5.993 V and 60.2 mV at ff_hot. With xmu = 0.45 a 5 ns step in place of 2 ns
+moved no figure of the re-enable or reset bench at tt by more than 0.1% and
+saved only 7% of their time, so both keep 2 ns.
+
+The damping does not remove the fault. In the whole sign-off of commit
+7214080 the rail runs with pdis = 1 at ss_cold and ff_hot lost the state of
+the EN synchroniser with EN high: READY fell at a clock edge (32.25 and
+27.25 us), the stop sequence ran, and the rail restarted, which gave 829 and
+2626 mV of ripple in those two runs. The other fifteen long runs, every one
+behind a binding row among them, kept every state. The fault stays on
+signoff/pending (sequencer_flips). The option is kept because the plain rule loses the
 sequencer's state, not for the time it saves. It is set in the three decks
 that hold the transistor sequencer (rail, reenable, reset); the block
 benches, which have no flop, run the plain rule.
+
+6.5 Length of the whole sign-off
+--------------------------------
+
+The sign-off run of commit 8976188 took 7130 s and failed on the ss_cold
+ripple of 6.4. With the eight cores taken one run each, the eleven rail runs
+came in two waves behind one another. Three changes were tried against that:
+
+1. The stress routine reads a rail raw file in 36 s in place of 113 s
+   (same output, tcltest cases pass). Kept.
+2. xmu = 0.45 cut the Newton iterations of a rail run by 12% (6.4). Kept
+   for the flops' sake.
+3. `make test` started up to 16 runs at once (`signoff run -j 16`), so that
+   the seventeen long runs would share the cores from the start. In the
+   whole `make test` of commit 7214080 on a clean clone (started 22:02,
+   with the crossed-corner sweep of 225cd57 beside it on one core), each run
+   got about half a core and took the wall time below (run.sp written to
+   run.log last written). The rail with a 30 uA load pumps almost without
+   pause and was still running after 115 minutes. The pump bench,
+   started late behind the long runs, reached its 30-minute time-out at tt
+   and ss_cold, so that run failed. Taken back: `make test` again runs one
+   run a core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, commit 7214080, 16 runs at once
+     - Runs
+     - Wall time each (min)
+   * - rail
+     - 11
+     - 82 to 103, and the 30 uA run 115
+   * - reenable
+     - 3
+     - 66 to 78
+   * - reset
+     - 3
+     - 42 to 48
+   * - stage
+     - 3
+     - 15 to 19
+   * - pump
+     - 3
+     - 28 at ff_hot; killed at 30 at tt and ss_cold
+   * - clkgen, divider, comparator (33 runs)
+     - 39
+     - 2 or less
+
+The present commit, with changes 1 and 2 and one run a core, has not been
+run whole. The 90-minute budget of CI is not met in any run so far and
+stands on signoff/pending.

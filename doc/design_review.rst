@@ -9,16 +9,21 @@ The plan was read against the specification by reviewers who took no part in
 it, each working concrete cases by hand (headroom, range, start-up and
 stability at the worst corner, the sequencer's sequences and the CPU time of
 the longest run). Nothing was simulated at review time. A second reading of
-the plan added two cases (R2.1 and R2.2). The plan carries every accepted fix.
+the plan added two cases (R2.1 and R2.2). The first whole rail was then read
+as netlists and waveforms, and the changed plan read once more, which added
+R3.1 to R3.10. The plan carries every accepted fix.
 
-2 Findings
-==========
+2 Findings on the plan
+======================
 
 The table below gives each failing case, its severity, the fix and the test or
-run that covers it, with its state in the current build. A state names the
-run that gave it, all from the schematic in one whole sign-off run of
-commit 4217d8f; "pending" means the covering run does not exist yet and the
-item is on signoff/pending.
+run that covers it, with its state in the current build. Unless a state says
+otherwise it comes from the whole sign-off run of commit 7214080 on a clean
+clone (`make test` with 16 runs at once), on the extracted pump core. That
+run failed: the pump bench reached its time-out at tt and ss_cold while it
+shared the cores (design note 6.5), and the present commit, which runs one
+run a core again, has not been run whole. "pending" means the covering run
+does not exist yet and the item is on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -35,11 +40,13 @@ item is on signoff/pending.
        then sat 3.3 V above a deep n-well on VOUT, and a re-enable at ff_hot
        put 5.0 V on a stage-4 PMOS.
      - serious
-     - A third precharge switch per stage from V(k) to V(k-1). Deep n-well on
-       the stage's highest node. The kit's pw2dn diode is in the netlist.
-     - Rail bench figure standby_stage_excess_mv (0.2 V or less): 0.003 mV
-       at tt, 0.001 mV at ss_cold. Re-enable bench stress_v at every corner:
-       pending.
+     - A third precharge switch per stage from V(k) to V(k-1). The deep n-well
+       under the pair now sits on VIN with the pair's p-well, so that junction
+       has no bias (design note 5.9), and the well diodes have left the
+       netlist because the layout cannot carry them (5.11). Exit switches on
+       the boosted NMOS gates (5.12).
+     - Rail figure standby_stage_excess_mv (0.2 V or less): met at every corner, 0.001 mV at most (ss_cold).
+       Re-enable bench stress_v: 4.24 V at tt, 4.41 V at ss_cold, 4.20 V at ff_hot, met.
    * - DR2
      - A precharge switch whose gate drive stays inside the stage window never
        gets below V(k-1) and stops 1.18 V above it, so stress_v would read the
@@ -48,42 +55,37 @@ item is on signoff/pending.
      - The switch gate is pulled toward VSS through a clamped, cascoded path
        held no lower than W - 4.5 V. Every 5 V device is designed for 4.5 V
        between any two terminals.
-     - Stage bench node distances at the end of the exit (0.1 V or less),
-       rows stage_exit_a, stage_exit_b and stage_exit_out. Rail stress_v with
-       pdis = 0 against pdis = 1 (row stress_conventional, printed). The
-       difference is expected at re-enable, which the re-enable bench will
-       show: pending.
+     - Stage bench distances at the end of the exit, rows stage_exit_a,
+       stage_exit_b and stage_exit_out: met at every corner, worst 0.0012 mV (A and B) and 3.41 mV (output, ss_cold). Rail stress_v with
+       pdis = 1 (stress_conventional, printed): 4.33 V at tt, 4.48 V at ss_cold, 4.33 V at ff_hot; the ss_cold and ff_hot runs lost a sequencer flop (design note 6.4), so this is no clean comparison yet (conventional_run and sequencer_flips on signoff/pending).
    * - DR3
      - EN at 1 us fell inside the 32-cycle tail that follows reset and was
        acted on 2.7 us late, which pushed t_settle at ss_cold to 11.2 us.
      - serious
      - A rise of EN ends the tail at once. Only the stop, PRE_N and PRE_O
        steps cannot be interrupted.
-     - Rail t_settle at ss_cold: 19.3 us, unmet, because the pump is too weak
-       at ss_cold (see the design notes). Re-enable bench at the minimum off
-       time: pending.
+     - Re-enable bench, both starts: first start 5.06, 7.87 and 3.61 us, restart 5.04, 7.75 and 3.55 us (tt, ss_cold, ff_hot), met.
    * - DR4
      - At 1.62 V and -40 C the nfet_01v8 pair's tail sits at 0.59 V and
        ordinary pfet_01v8 loads leave the drains at 0.44 V, so the pair is in
        triode.
      - fatal if drawn the usual way
      - pfet_01v8_lvt loads or a folded stage.
-     - Comparator bench figure sat_margin_mv at every corner: 178 mV at
-       ss_cold, met.
+     - Comparator figure sat_margin_mv: 177.9 mV at ss_cold, the worst corner, met.
    * - DR5
      - Two synchroniser flops and a clock gate clocked at 10 MHz in standby put
        the standby current at 1.77 to 2.03 uA at ff_hot.
      - serious
      - One clock-gate cell, enabled by EN or a busy flag, is the only load on
        CLK in standby.
-     - Locked row standby_current at ff_hot.
+     - Locked row standby_current at ff_hot: 0.45 uA, met.
    * - DR6
      - PRE_O closes 0.4 to 0.5 us after EN falls, and a 15 kOhm switch then
        needs 2.3 to 2.4 us more, 2.7 to 2.9 us in all at ss_cold.
      - serious
      - Output switch of 9 kOhm or less at ss_cold with VOUT = VDD + 0.2 V.
-     - Locked row t_discharge: 0.64 us at tt, 0.83 us at ss_cold. Pump bench
-       figure rswitch_kohm: 1.31 kOhm at ss_cold.
+     - Locked row t_discharge: 0.68, 0.74 and 0.65 us (tt, ss_cold, ff_hot), met. Pump bench rswitch_kohm:
+       0.98 kOhm at ff_hot; tt and ss_cold not measured in this run (time-out, design note 6.5), met at every corner in the sign-off of 8976188.
    * - DR7
      - TAP falls at about 48 uV/ns at the lower trip, so a comparator
        specified only on a 20 mV step is 180 ns late and ripple reaches 183 to
@@ -92,42 +94,41 @@ item is on signoff/pending.
      - Hysteresis of 5 mV at the input, comparator delay specified on the
        48 uV/ns ramp (100 ns) and for a 10 mV step (40 ns), overshoot budgeted
        as two packets.
-     - Locked rows ripple (144 mV at tt) and ripple_mismatch (169 mV worst of
-       four samples). Comparator bench delays at every corner: 19.8 ns on the
-       step and 37.0 ns on the ramp at worst (ss_cold), met.
+     - Locked rows ripple (61.0, 50.0 and 60.2 mV at tt, ss_cold and ff_hot, met) and ripple_mismatch (71.0 mV at worst, met).
+       Comparator delays, worst corner: 19.8 ns for the step and 37.0 ns on the ramp, both at ss_cold, met.
    * - DR8
      - With the MIM at its low corner the ideal output resistance is 90 kOhm,
        above the 85 kOhm budget, and a model fitted to 50 pF alone runs 7%
        fast.
      - serious
-     - Budget of 95 kOhm and 10.5 us, and the stage capacitance in the model.
-     - Locked rows t_settle at ss_cold (19.3 us, unmet) and model_startup
-       (model pending).
+     - A budget on the start-up time that the forced-VOUT load line implies,
+       10.5 us at ss_cold (R3.6), and the stage capacitance in the model.
+     - Pump bench startup_us: 3.28 us at ff_hot; tt and ss_cold not measured in this run (time-out, design note 6.5), met at every corner in the sign-off of 8976188. Locked row t_settle: 5.01, 7.87 and 3.81 us (tt, ss_cold, ff_hot), met.
+       model_startup: pending (model not written).
    * - DR9
      - The supply-current split summed to 125 uA (26.7% efficiency), and the
        30 uA load needs more charge than 2.5 pF nodes give.
      - serious for the stretch rows
-     - Supply-current target of 110 uA. The 30 uA row is expected to stay
-       unmet and is not chased first.
-     - Stretch rows efficiency (26.0% at tt) and vout_mean_30ua (5.35 V at
-       tt, unmet as expected), printed.
+     - Supply-current target of 110 uA. The 30 uA row is not chased before
+       every binding row is met.
+     - Locked row supply_current at tt: 95.1 uA, met. Stretch rows efficiency
+       (35.1%) and vout_mean_30ua (5.985 V), printed.
    * - Rejected
      - The claim that 12 uA drains 50 pF at 0.24 mV/us, so no regulation
        cycle falls in the window.
      - none
      - None. The rate is 0.24 V/us and the window holds many bursts.
-     - Rail bench figure pump_bursts: 164 at tt.
+     - Rail figure pump_bursts: 67, 78 and 80 (tt, ss_cold, ff_hot).
    * - R2.1
      - Reset enters the exit with the divider and comparator on, and EN at
        1 us ends that exit, so the rail bench never starts from standby and
        t_settle never includes waking the comparator bias, divider and gated
        clock.
      - serious
-     - The rail bench takes the enable time as a parameter. The plan's
-       timeline stays the default, and a project row runs the same bench with
-       EN at 5 us, after the post-reset exit has ended in standby.
-     - Project row t_settle_from_standby. Settling rows for both restarts of
-       the re-enable bench: pending.
+     - The rail bench raises EN at 5 us, after the post-reset exit has ended
+       in standby (R3.1). The start inside the post-reset exit is the
+       re-enable bench's first start.
+     - Locked row t_settle: 5.01, 7.87 and 3.81 us (tt, ss_cold, ff_hot), met. Re-enable first start: see DR3.
    * - R2.2
      - An EN pulse of 200 to 300 ns can fall as the third clock edge arrives,
        while busy is still low, so the clock gate's latch passes a runt pulse
@@ -138,3 +139,99 @@ item is on signoff/pending.
      - Sequencer RTL, shown by an Icarus sweep of 9 pulse widths by 15 phases
        on the RTL and on the gate netlist outside the sign-off. A gate-level
        short-pulse case in the sequencer bench: pending.
+
+3 Findings on the first build
+=============================
+
+The table below gives the findings R3.1 to R3.10 in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - R3.1
+     - With reltol = 3e-3 every sequencer flop fell to its reset state within
+       one 10 ns step with no input moving, at tt from standby and at ss_cold,
+       and the rail lost regulation.
+     - serious
+     - Every transistor bench runs at the default tolerances. The rail bench
+       raises EN at 5 us. At the default tolerance single flops still
+       jumped to their other state within one step (design notes 6.3 and
+       6.4): the trapezoidal rule rang undamped on the sequencer's logic
+       nodes. The three decks that hold the sequencer damp it with
+       xmu = 0.45 and hold the step to 5 ns (rail) and 2 ns (re-enable,
+       reset).
+     - Rail rows at every corner and the three mismatch rows: every binding row met at tt, ss_cold and ff_hot; over the four samples mean VOUT 5.986 to 6.044 V, ripple 71.0 mV or less and stress 4.27 V or less, met. Two stretch runs (pdis = 1 at ss_cold and ff_hot) still lost a flop: open as sequencer_flips.
+   * - R3.2
+     - The pump gave 20.4 uA at 6.0 V at ss_cold with VOUT forced, because a
+       pump PMOS stops at V(k-1) + Vtp, and start-up took 20.4 us.
+     - serious
+     - Pump PMOS gates boosted a VDD below VOUT from two gate phases, NMOS
+       gates boosted a VDD above VIN from the opposite phase, cross-coupled
+       clamps (design note 5.8).
+     - Pump bench startup_us at every corner: 3.28 us at ff_hot; tt and ss_cold not measured in this run (time-out, design note 6.5), met at every corner in the sign-off of 8976188. Locked row t_settle
+       at ss_cold: 7.87 us.
+   * - R3.3
+     - The pump bench pushed an ideal 75 uA into VOUT and extrapolated a
+       straight load line, which predicted a 6 us start-up at ss_cold.
+     - serious for the model
+     - The pump bench is driven by nb_clkgen and holds VOUT with a DC source
+       at VDD, 3, 4, 5, 6.0, 6.24 and 6.5 V. It injects no current.
+     - Pump bench rows pump_startup, pump_packet and pump_current_top at every
+       corner: at ff_hot startup 3.28 us, packet 50.4 mV and 50.9 uA at 6.24 V, met; tt and ss_cold reached the bench time-out in this run (design note 6.5) and were met in the sign-off of 8976188. Model: pending.
+   * - R3.4
+     - In standby at ff_hot the clock driver drew 9.10 uA through its off
+       pfet_01v8 drivers.
+     - serious
+     - Every short-channel PMOS of the driver chain is pfet_01v8_hvt, and
+       a new input ON holds every output low (design note 2.3).
+     - Clock driver row clkgen_standby: 0.0034 uA at ff_hot, met. Locked row
+       standby_current at ff_hot: 0.45 uA, met.
+   * - R3.5
+     - A rail run took about 15 minutes of one core at the default
+       tolerance, and the locked rows need eleven.
+     - serious for landing
+     - Re-enable and reset benches of 24 and 19 us, faults aimed at block
+       benches, run time recorded, a faster stress routine and every long
+       run started at once (design notes 4.3, 6.2 and 6.4).
+     - The sign-off of 8976188 took 119 minutes (7130 s) on the CI machine,
+       and the local run of 7214080 took 121 minutes (7243 s) with 16 runs
+       at once. A rail run took 82 to 103 minutes of wall time with 16 runs
+       sharing eight cores, against the plan's 15 minutes of one core: open
+       on signoff/pending (rail_runtime).
+   * - R3.6
+     - A lossless stage gives only 2fC (swing - dV), so the first load-line
+       floors were beyond reach.
+     - serious
+     - The budget is the start-up integral over the measured load line,
+       10.5 us at ss_cold.
+     - Pump bench row pump_startup: 3.28 us at ff_hot; tt and ss_cold not measured in this run (time-out, design note 6.5), met at every corner in the sign-off of 8976188.
+   * - R3.7
+     - A 25 us re-enable bench could not hold both starts at ss_cold.
+     - serious
+     - The start after a full exit is the rail bench's own. The re-enable
+       bench starts inside the post-reset exit and restarts at the minimum
+       off time. The disable follows the rail's first crossing of 5.76 V.
+     - Re-enable rows at every corner: first start 5.06, 7.87 and 3.61 us, restart 5.04, 7.75 and 3.55 us (tt, ss_cold, ff_hot), met.
+   * - R3.8
+     - A PMOS gate taken from the stage below conducts backwards for most of
+       each half-cycle.
+     - serious
+     - The gate is AC-coupled from a gate phase that is low only inside its
+       node's high phase, and clamped to VOUT by the other gate node.
+     - Stage bench reverse_pct (row stage_reverse_charge): 0.24% at tt, 0.09% at ss_cold and 0.14% at ff_hot, met.
+   * - R3.9
+     - The pre-drivers leak too, 0.27 uA each at ff_hot.
+     - serious
+     - The whole driver chain is built from high-threshold PMOS.
+     - Clock driver row clkgen_standby: 0.0034 uA at ff_hot, met.
+   * - R3.10
+     - The CI budget left runs out.
+     - minor
+     - Every run counted, faults on block benches, KLU kept.
+     - Not met: see R3.5.
