@@ -85,7 +85,7 @@ does not exist yet and the item is on signoff/pending.
      - serious
      - Output switch of 9 kOhm or less at ss_cold with VOUT = VDD + 0.2 V.
      - Locked row t_discharge: 0.68, 0.74 and 0.65 us (tt, ss_cold, ff_hot), met. Pump bench rswitch_kohm:
-       0.98 kOhm at ff_hot; tt and ss_cold not measured in this run (time-out, design note 6.5), met at every corner in the sign-off of 8976188.
+       0.98 kOhm at ff_hot; 1.08 and 1.28 kOhm at tt and ss_cold from `signoff sim` of a2f9e91 (time-out in the whole run, design note 6.5), met.
    * - DR7
      - TAP falls at about 48 uV/ns at the lower trip, so a comparator
        specified only on a 20 mV step is 180 ns late and ripple reaches 183 to
@@ -103,7 +103,7 @@ does not exist yet and the item is on signoff/pending.
      - serious
      - A budget on the start-up time that the forced-VOUT load line implies,
        10.5 us at ss_cold (R3.6), and the stage capacitance in the model.
-     - Pump bench startup_us: 3.28 us at ff_hot; tt and ss_cold not measured in this run (time-out, design note 6.5), met at every corner in the sign-off of 8976188. Locked row t_settle: 5.01, 7.87 and 3.81 us (tt, ss_cold, ff_hot), met.
+     - Pump bench startup_us: 3.28 us at ff_hot; at tt and ss_cold the bench reached its time-out in this run (design note 6.5), and alone afterwards (`signoff sim` of a2f9e91) it gave 4.64 and 7.33 us, met. Locked row t_settle: 5.01, 7.87 and 3.81 us (tt, ss_cold, ff_hot), met.
        model_startup: pending (model not written).
    * - DR9
      - The supply-current split summed to 125 uA (26.7% efficiency), and the
@@ -174,7 +174,7 @@ The table below gives the findings R3.1 to R3.10 in the same form.
      - Pump PMOS gates boosted a VDD below VOUT from two gate phases, NMOS
        gates boosted a VDD above VIN from the opposite phase, cross-coupled
        clamps (design note 5.8).
-     - Pump bench startup_us at every corner: 3.28 us at ff_hot; tt and ss_cold not measured in this run (time-out, design note 6.5), met at every corner in the sign-off of 8976188. Locked row t_settle
+     - Pump bench startup_us at every corner: 3.28 us at ff_hot; at tt and ss_cold the bench reached its time-out in this run (design note 6.5), and alone afterwards (`signoff sim` of a2f9e91) it gave 4.64 and 7.33 us, met. Locked row t_settle
        at ss_cold: 7.87 us.
    * - R3.3
      - The pump bench pushed an ideal 75 uA into VOUT and extrapolated a
@@ -183,7 +183,7 @@ The table below gives the findings R3.1 to R3.10 in the same form.
      - The pump bench is driven by nb_clkgen and holds VOUT with a DC source
        at VDD, 3, 4, 5, 6.0, 6.24 and 6.5 V. It injects no current.
      - Pump bench rows pump_startup, pump_packet and pump_current_top at every
-       corner: at ff_hot startup 3.28 us, packet 50.4 mV and 50.9 uA at 6.24 V, met; tt and ss_cold reached the bench time-out in this run (design note 6.5) and were met in the sign-off of 8976188. Model: pending.
+       corner: at ff_hot startup 3.28 us, packet 50.4 mV and 50.9 uA at 6.24 V, met; tt and ss_cold reached the bench time-out in this run (design note 6.5); alone afterwards (`signoff sim` of a2f9e91) 34.5 and 21.1 mV and 34.2 and 20.1 uA, met. Model: pending.
    * - R3.4
      - In standby at ff_hot the clock driver drew 9.10 uA through its off
        pfet_01v8 drivers.
@@ -210,7 +210,7 @@ The table below gives the findings R3.1 to R3.10 in the same form.
      - serious
      - The budget is the start-up integral over the measured load line,
        10.5 us at ss_cold.
-     - Pump bench row pump_startup: 3.28 us at ff_hot; tt and ss_cold not measured in this run (time-out, design note 6.5), met at every corner in the sign-off of 8976188.
+     - Pump bench row pump_startup: 3.28 us at ff_hot; at tt and ss_cold the bench reached its time-out in this run (design note 6.5), and alone afterwards (`signoff sim` of a2f9e91) it gave 4.64 and 7.33 us, met.
    * - R3.7
      - A 25 us re-enable bench could not hold both starts at ss_cold.
      - serious

@@ -102,8 +102,11 @@ are the three mismatch rows with their four samples. The pump bench rows have
 no value: that run started 16 runs at once on the eight cores, and the pump
 bench reached its 30-minute time-out at tt and ss_cold (design note 6.5). At
 ff_hot it printed a start-up of 3.28 us, a packet of 50.4 mV, 50.9 uA at
-6.24 V and an output switch of 0.98 kOhm, all within their rows; the sign-off
-of 8976188 met the pump rows at every corner. The present commit runs one
+6.24 V and an output switch of 0.98 kOhm, all within their rows; run alone
+afterwards (`signoff sim` of a2f9e91, one run a core, 9 minutes each) the
+pump bench met every row at tt (start-up 4.64 us, packet 34.5 mV, 34.2 uA at
+6.24 V, 1.08 kOhm) and at ss_cold (7.33 us, 21.1 mV, 20.1 uA, 1.28 kOhm).
+The present commit runs one
 run a core again and has not been run whole. The pump core passes drc and
 lvs in signoff/nb_pump.toml (519.87 x 154.81 um), and both planted faults
 are caught. Of the stretch rows, the efficiency and the 30 uA load are met;
