@@ -14,28 +14,22 @@
 # left out and named on stderr.
 
 package require csv
+package require fileutil
 
 namespace eval results {
     variable corners {tt ss_cold ff_hot}
 }
 
-proc results::read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Rows in order: {name about limit unit stretch}
+# Rows in order, each a dict of name about unit figure min max stretch
 proc results::rows {config} {
     set rows {}
     set files [list $config]
-    set text [read_text $config]
+    set text [fileutil::cat $config]
     if {[regexp {(?n)^include\s*=\s*"([^"]+)"} $text -> included]} {
         set files [list $included $config]
     }
     foreach path $files {
-        set text [read_text $path]
+        set text [fileutil::cat $path]
         foreach block [lrange [split [string map [list {[[spec]]} "\x01"] $text] "\x01"] 1 end] {
             set block [lindex [split [string map [list "\n\[" "\x02"] $block] "\x02"] 0]
             set entry [dict create name "" about "" unit "" figure "" min "" max "" stretch 0]
@@ -58,7 +52,7 @@ proc results::rows {config} {
 # {row {corner {value ...}}} from values.csv
 proc results::values {path} {
     set values [dict create]
-    set lines [split [string trim [read_text $path]] "\n"]
+    set lines [split [string trim [fileutil::cat $path]] "\n"]
     set header [csv::split [lindex $lines 0]]
     if {$header ne {row where value unit netlist}} {
         error "$path does not start with row,where,value,unit,netlist"
