@@ -17,28 +17,50 @@ module nb_seq (
     // -----------------------------------------------------------------------
     // State encoding
     // -----------------------------------------------------------------------
-    typedef enum logic [2:0] {
-        STANDBY = 3'd0,
-        SETTLE  = 3'd1,
-        RUN     = 3'd2,
-        STOP    = 3'd3,
-        RELEASE = 3'd4,
-        TAIL    = 3'd5
+    // PRE_N, PRE_O and the divider enable are bits of the state, so they need
+    // no flops and no decode of their own, and the other two bits mark SETTLE
+    // and RUN. Every state is then told apart by one or two bits:
+    //   WAIT (STANDBY or TAIL)  the only states with PRE_O high
+    //   STANDBY                 the only state with the divider off
+    //   TAIL                    PRE_O and the divider both on
+    //   SETTLE, RUN             one low bit each
+    //   RELEASE                 PRE_N high and PRE_O low
+    //   STOP                    the divider on and nothing else
+    // None of the other 26 codes is reachable; each of them reaches one of
+    // the six states within three cycles.
+    //
+    //                          PRE_N PRE_O DIV  RUN  SETTLE
+    typedef enum logic [4:0] {
+        STANDBY = 5'b1_1_0_0_0,
+        TAIL    = 5'b1_1_1_0_0,
+        RELEASE = 5'b1_0_1_0_0,
+        STOP    = 5'b0_0_1_0_0,
+        SETTLE  = 5'b0_0_1_0_1,
+        RUN     = 5'b0_0_1_1_0
     } state_t;
 
     localparam int TAIL_CYCLES = 32;
 
-    state_t     state;
+    // The code above is kept as written: Yosys would otherwise re-encode it.
+    (* fsm_encoding = "none" *) state_t state;
     logic [4:0] tail_count;
     logic       seq_clock;
     logic       enable_meta, enable_sync;
     logic       pump_meta, pump_sync;
     logic       armed;
-    logic       divider_on;
+    logic       in_wait, in_standby, in_tail, in_pumping, in_run;
+    logic       tail_done;
     logic       busy;
     logic       pclk_enable;
     logic       steady;
     logic       core_clock;
+
+    assign in_wait    = state[3];
+    assign in_standby = !state[2];
+    assign in_tail    = state[3] & state[2];
+    assign in_pumping = state[1] | state[0];
+    assign in_run     = state[1];
+    assign tail_done  = (tail_count == 5'(TAIL_CYCLES - 1));
 
     // -----------------------------------------------------------------------
     // Clock gates
@@ -47,13 +69,13 @@ module nb_seq (
     // gate's latch while it is changing and pass a runt edge, so the clock
     // must run on until the machine has handled the pulse and is back in
     // standby, or the blocks are left on with the clock stopped.
-    assign busy        = enable_meta | enable_sync | (state != STANDBY);
-    assign pclk_enable = (state == RUN) & enable_sync;
+    assign busy        = enable_meta | enable_sync | !in_standby;
+    assign pclk_enable = in_run & enable_sync;
 
     // Once READY is up, no flop changes until EN falls, so their clock stops
     // and the raw EN restarts it. The synchronisers then see the fall on the
     // same edges as with a free-running clock.
-    assign steady = (state == RUN) & enable_meta & enable_sync & READY & EN;
+    assign steady = in_run & enable_meta & enable_sync & READY & EN;
 
     nb_clock_gate sequencer_gate (
         .CLK  (CLK),
@@ -92,61 +114,37 @@ module nb_seq (
     // -----------------------------------------------------------------------
     // Sequence
     // -----------------------------------------------------------------------
-    // Reset enters the exit tail with both precharges closed and the divider
-    // kept on, so a reset during regulation never opens the divider at a
-    // high VOUT.
+    //   STANDBY, TAIL  enable_sync: SETTLE (PRE_N, PRE_O fall, divider on)
+    //   TAIL           after TAIL_CYCLES cycles: STANDBY (divider off)
+    //   SETTLE         enable_sync: RUN, else STOP
+    //   RUN            enable_sync low: STOP
+    //   STOP           RELEASE (PRE_N rises); the stop steps run to the end
+    //   RELEASE        TAIL (PRE_O rises)
+    // Reset enters TAIL with both precharges closed and the divider kept on,
+    // so a reset during regulation never opens the divider at a high VOUT.
+    // Each bit below is the table read for that bit.
     always_ff @(posedge core_clock or negedge RST_N)
-        if (!RST_N) begin
-            state      <= TAIL;
-            tail_count <= '0;
-            PRE_N      <= 1'b1;
-            PRE_O      <= 1'b1;
-            divider_on <= 1'b1;
-        end else begin
-            case (state)
-                STANDBY, TAIL:
-                    if (enable_sync) begin
-                        state      <= SETTLE;
-                        PRE_N      <= 1'b0;
-                        PRE_O      <= 1'b0;
-                        divider_on <= 1'b1;
-                    end else if (state == TAIL) begin
-                        if (tail_count == 5'(TAIL_CYCLES - 1)) begin
-                            state      <= STANDBY;
-                            divider_on <= 1'b0;
-                        end
-                        tail_count <= tail_count + 5'd1;
-                    end
-
-                SETTLE:
-                    if (enable_sync)
-                        state <= RUN;
-                    else
-                        state <= STOP;
-
-                RUN:
-                    if (!enable_sync)
-                        state <= STOP;
-
-                // stop, PRE_N and PRE_O steps run to the end
-                STOP: begin
-                    state <= RELEASE;
-                    PRE_N <= 1'b1;
-                end
-
-                RELEASE: begin
-                    state      <= TAIL;
-                    PRE_O      <= 1'b1;
-                    tail_count <= '0;
-                end
-
-                default:
-                    state <= STOP;
-            endcase
+        if (!RST_N)
+            state <= TAIL;
+        else begin
+            state[4] <= in_wait ? !enable_sync : !in_pumping;            // PRE_N
+            state[3] <= in_wait ? !enable_sync : state[4];               // PRE_O
+            state[2] <= !in_wait | enable_sync | (in_tail & !tail_done); // divider
+            state[1] <= in_pumping & enable_sync;                        // RUN
+            state[0] <= in_wait & enable_sync;                           // SETTLE
         end
 
-    assign DIV_EN = divider_on;
-    assign CMP_EN = divider_on;
+    // The tail count runs in TAIL only and is zero on every entry to it.
+    always_ff @(posedge core_clock or negedge RST_N)
+        if (!RST_N)
+            tail_count <= '0;
+        else
+            tail_count <= in_tail ? tail_count + 5'd1 : 5'd0;
+
+    assign PRE_N  = state[4];
+    assign PRE_O  = state[3];
+    assign DIV_EN = state[2];
+    assign CMP_EN = state[2];
 
     // -----------------------------------------------------------------------
     // Ready detect
@@ -157,7 +155,7 @@ module nb_seq (
         if (!RST_N) begin
             armed <= 1'b0;
             READY <= 1'b0;
-        end else if (state != RUN || !enable_sync) begin
+        end else if (!in_run || !enable_sync) begin
             armed <= 1'b0;
             READY <= 1'b0;
         end else begin
