@@ -46,13 +46,13 @@ bload    vout      0         i = {iload} * v(en_src) / {vdd}
 * --------------------------------------------------------------- rail
 xnb      vdd vss clk rst_n en vref pdis vout ready nest_boost
 
-* xmu = 0.3 damps the trapezoidal rule. At the plain 0.5 every logic node of
+* xmu = 0.45 damps the trapezoidal rule. At the plain 0.5 every logic node of
 * the transistor sequencer rang from step to step by about 40 uV, never
 * decaying, and a flop now and then jumped to its other state within one
-* step, with its clock stopped and its input steady. At 0.45 the ringing
-* shrank by 0.82 a step and two of seventeen long runs still lost a state;
-* at 0.3 it shrinks by 0.43 a step (design notes 6.4 and 6.6).
-.options klu xmu=0.3
+* step, with its clock stopped and its input steady (design note 6.4).
+* With xmu = 0.3 the sequencer's state was lost more often, not less
+* (design note 6.6).
+.options klu xmu=0.45
 * The maximum step is 2 ns, as in the reset testbench, where the default
 * 10 ns let the transistor sequencer's flops lose their state at clock edges.
 .tran 10n 24u 0 2n

@@ -124,6 +124,32 @@ switches or not (matrix load was 183 s of 245 s in an 8 us scratch run).
 The gate stays, because it also stops the flops' switching current while
 the rail regulates.
 
+4.4 Sequencer size
+------------------
+
+The sign-off of commit 7152c94 took 99 minutes on the CI machine (5949 s),
+above its 90-minute budget, and the sequencer's cells are most of each long
+run's device evaluation (6.1, 6.2). PRE_N, PRE_O and the divider enable each
+had a flop of their own beside a 3-bit binary state, and every state was
+decoded in full. They are now three bits of a 5-bit state code in which
+every state is told apart by one or two bits, and the tail count clears
+itself outside TAIL (rtl/nb_seq.sv). The gate netlist fell from 67 cells and
+870 transistors (17 flops) to 47 cells and 695 transistors (16 flops).
+
+The change was checked in Icarus with a scratch testbench outside the
+sign-off: 400,000 random events of EN, PUMP and RST_N at random times against
+the 10 MHz clock, among them short EN pulses, re-enables inside the tail and
+resets in every state. The new RTL gave the same outputs as the RTL of
+7152c94 at every one of 6.0 million output changes, and the new gate netlist
+the same as the previous one on the kit's functional Verilog models. The
+two designs differ only in the 26 unused state codes, each of which reaches
+one of the six states within three cycles (enumerated).
+
+On the first 9 us of the rail deck at tt (scratch copies, xmu = 0.45, six
+or seven runs sharing the cores) the run took 332 s with the new sequencer
+against 393 s, with 44,950 against 45,194 Newton iterations and 8,966
+against 8,991 time points, so the 15% saved is device evaluation alone.
+
 5 Pump core
 ===========
 
@@ -464,3 +490,85 @@ came in two waves behind one another. Three changes were tried against that:
 The present commit, with changes 1 and 2 and one run a core, has not been
 run whole. The 90-minute budget of CI is not met in any run so far and
 stands on signoff/pending.
+
+6.6 Stronger damping tried and taken back
+-----------------------------------------
+
+The sign-off of commit 7152c94 took 99 minutes on the CI machine (5949 s),
+still above the 90-minute budget, and at xmu = 0.45 two stretch runs of the
+sign-off of 7214080 had lost a flop's state (6.4). With xmu = 0.45 a ringing
+mode shrinks only by a factor of 0.82 from one step to the next, and with
+xmu = 0.3 by 0.43. Commit 658465f set xmu = 0.3 in the three decks that hold
+the sequencer, with the smaller sequencer of 4.4. The 25 us deck of 6.4 with
+the new sequencer gave the figures below at tt and 1.8 V (scratch copies of
+the rail deck, four runs sharing the cores). The last column is a finer run:
+the plain rule with reltol = 1e-4, ten times tighter than the default.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 15 to 25 us
+     - xmu = 0.5
+     - xmu = 0.45
+     - xmu = 0.3
+     - finer run
+   * - Mean VOUT (V)
+     - 6.0040
+     - 6.0040
+     - 6.0032
+     - 6.0046
+   * - Ripple (mV)
+     - 61.7
+     - 59.4
+     - 59.0
+     - 62.1
+   * - Settling time (us)
+     - 5.013
+     - 5.013
+     - 5.058
+     - 5.059
+   * - Newton iterations
+     - 132,998
+     - 126,347
+     - 124,704
+     - 389,933
+   * - Time points
+     - 28,330
+     - 25,756
+     - 23,654
+     - 89,265
+   * - CPU (s)
+     - 870
+     - 830
+     - 808
+     - 3,040
+
+Against the finer run, every setting gives the mean within 0.02%; the
+settling time of xmu = 0.3 is within 0.02%, where the plain rule and
+xmu = 0.45 read one half-cycle (46 ns) early; the ripple of xmu = 0.45 and
+0.3 reads 2.7 and 3.1 mV (4 to 5%) low. The ripple over a 10 us window moves
+by up to 9% with any change of the step sequence (6.4), so one run each does
+not show a bias.
+
+The whole `make test` of 658465f on a clean clone failed. Five of its
+seventeen long runs lost or disturbed the sequencer's state, more than at
+xmu = 0.45:
+
+- rail, mismatch sample 1, tt: at 25.36 us, within one 2.1 ns step and with
+  no clock edge, every logic node of the sequencer took its opposite value
+  at once (enable_meta, pump_meta, READY, the state bits and the gated
+  clocks among them) as the comparator reached its trip point. The stop
+  sequence ran and the rail restarted: mean 5.528 V and ripple 4025 mV,
+  which failed the rows vout_mean_mismatch and ripple_mismatch. A copy of
+  that deck, run again with every net saved, repeated the event at the same
+  time point.
+- rail, 30 uA, tt: the EN synchroniser read low at the clock edge at
+  16.55 us with EN high, and the enable sequence ran twice (ripple 1230 mV).
+- rail, pdis = 1, ff_hot: the same at 5.35 us, and at 39.53 us READY and
+  DIV_EN fell and rose again within 6 ns (ripple 179 mV).
+- reenable, ss_cold: DIV_EN fell for 40 ns at 4.91 us during the first
+  start, which then took 9.86 us against 7.87 us before.
+
+The decks are back at xmu = 0.45, with the smaller sequencer kept. The flips
+stay on signoff/pending (sequencer_flips).
+
