@@ -150,6 +150,24 @@ or seven runs sharing the cores) the run took 332 s with the new sequencer
 against 393 s, with 44,950 against 45,194 Newton iterations and 8,966
 against 8,991 time points, so the 15% saved is device evaluation alone.
 
+4.5 Unused state held with the clock stopped
+--------------------------------------------
+
+In the sign-off of 6521bc3 the rail with pdis = 1 at ff_hot was upset at
+14.52 us: READY, DIV_EN and PRE_N changed at once with no clock edge, READY
+came back 6 ns later, and the sequencer then stayed with PRE_N high and the
+divider off until EN fell at 40 us (mean 2.79 V; stress 6.08 V in that
+stretch run). The upset itself is the fault of 6.4 and 6.6. It lasted
+because the core clock stops on the RUN bit alone (steady in
+rtl/nb_seq.sv), so an unused code with that bit and READY set stops the
+clock that would carry it back to a used state. The full-decode sequencer
+before 4.4 stopped the clock only on the exact RUN code. Not mended yet: the
+clock-stop term must take the full RUN code (signoff/pending: steady_decode).
+The same run, and the run of 658465f with xmu = 0.3, also lost the EN
+synchroniser's state at the clock edge at 5.35 us, the first edge after
+SETTLE; the two runs differ in their step sequence, so that event may not
+be a numerical accident, and it has not been examined.
+
 5 Pump core
 ===========
 
@@ -487,9 +505,9 @@ came in two waves behind one another. Three changes were tried against that:
      - 39
      - 2 or less
 
-The present commit, with changes 1 and 2 and one run a core, has not been
-run whole. The 90-minute budget of CI is not met in any run so far and
-stands on signoff/pending.
+Commit 7152c94, with changes 1 and 2 and one run a core, took 99 minutes
+on the CI machine (5949 s), still above the 90-minute budget. Notes 4.4 and
+6.6 give what followed.
 
 6.6 Stronger damping tried and taken back
 -----------------------------------------
@@ -550,9 +568,9 @@ xmu = 0.45 read one half-cycle (46 ns) early; the ripple of xmu = 0.45 and
 by up to 9% with any change of the step sequence (6.4), so one run each does
 not show a bias.
 
-The whole `make test` of 658465f on a clean clone failed. Five of its
-seventeen long runs lost or disturbed the sequencer's state, more than at
-xmu = 0.45:
+The whole `make test` of 658465f on a clean clone failed. Six of its
+seventeen long runs lost or disturbed the sequencer's state, against two at
+xmu = 0.45 in the sign-off of 7214080:
 
 - rail, mismatch sample 1, tt: at 25.36 us, within one 2.1 ns step and with
   no clock edge, every logic node of the sequencer took its opposite value
@@ -564,11 +582,106 @@ xmu = 0.45:
   time point.
 - rail, 30 uA, tt: the EN synchroniser read low at the clock edge at
   16.55 us with EN high, and the enable sequence ran twice (ripple 1230 mV).
+- rail, pdis = 1, ss_cold: the same at the clock edges at 22.35 and
+  29.75 us (ripple 759 mV).
 - rail, pdis = 1, ff_hot: the same at 5.35 us, and at 39.53 us READY and
   DIV_EN fell and rose again within 6 ns (ripple 179 mV).
 - reenable, ss_cold: DIV_EN fell for 40 ns at 4.91 us during the first
   start, which then took 9.86 us against 7.87 us before.
 
-The decks are back at xmu = 0.45, with the smaller sequencer kept. The flips
-stay on signoff/pending (sequencer_flips).
+That run took 92 minutes (5494 s), with one or two scratch runs beside it
+for about an hour (the finer run above and the copy of sample 1). A whole
+rail run took 37 to 46 minutes of wall time with the 10 uA load and the 30 uA run
+53 minutes, against 82 to 115 minutes with 16 runs at once in the sign-off
+of 7214080.
 
+The decks are back at xmu = 0.45, with the smaller sequencer kept. The whole
+`make test` of that commit, 6521bc3, on a clean clone ended SIGNOFF OPEN,
+with every binding and mismatch row met, and one long run (rail, pdis = 1,
+ff_hot) lost the sequencer's state (4.5). It took 94 minutes (5664 s), with
+two crossed-corner pump runs beside it for 16 minutes (7.1), still above the
+90-minute budget. Each run took the wall time below, one run a core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, commit 6521bc3, one run a core
+     - Runs
+     - Wall time each (min)
+   * - rail
+     - 11
+     - 36 to 49, and the 30 uA run 64
+   * - reenable
+     - 3
+     - 30 to 35
+   * - reset
+     - 3
+     - 16 to 19
+   * - pump
+     - 3
+     - 9
+   * - stage
+     - 3
+     - 5 to 6
+   * - clkgen, divider, comparator (39 runs)
+     - 39
+     - 1 or less
+
+The flips stay on signoff/pending (sequencer_flips), and so does the run
+time (rail_runtime).
+
+
+7 Crossed corners
+=================
+
+7.1 Pump bench cut off at the fast crossings
+--------------------------------------------
+
+The sweep of 225cd57 (`make crossed`, doc/crossed_corners.txt) ran beside a
+whole sign-off on a full machine, and the pump bench at both fast crossings
+(ff with 1.62 V and 85 C, and ff with res high and cap low) reached its
+30-minute time-out after about 14 minutes of CPU, so no figure came out.
+Both were run again with `signoff sim tests/crossed/crossed.toml pump
+--corner NAME --samples 0 -j 1` on commit 658465f, whose blocks are those of
+225cd57, two runs beside a whole sign-off (743 and 765 s of CPU, 15 and
+16 minutes of wall time). Every pump row was met:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 1.62 V, 85 C
+     - ff, res high, cap low
+     - Limit
+   * - Start-up integral (us)
+     - 5.48
+     - 4.20
+     - 10.5 or less
+   * - Packet (mV)
+     - 26.7
+     - 39.9
+     - 56 or less
+   * - Current at 6.24 V (uA)
+     - 25.4
+     - 40.3
+     - 12 or more
+   * - Output switch (kOhm)
+     - 1.25
+     - 0.98
+     - 9 or less
+   * - Pumping nodes after the exit, A and B (mV)
+     - 0.0016, 0.0017
+     - 0.0012, 0.0012
+     - 100 or less
+   * - Stage outputs after the exit (mV)
+     - 3.18
+     - 2.34
+     - 100 or less
+   * - VOUT after the exit (mV)
+     - 12.3
+     - 9.2
+     - 200 or less
+
+The committed doc/crossed_corners.txt is the whole sweep of 225cd57 and
+still shows those two runs as not measured; the sweep itself has not been
+run again whole.

@@ -19,10 +19,11 @@ R3.1 to R3.10. The plan carries every accepted fix.
 The table below gives each failing case, its severity, the fix and the test or
 run that covers it, with its state in the current build. Unless a state says
 otherwise it comes from the whole sign-off run of commit 7214080 on a clean
-clone (`make test` with 16 runs at once), on the extracted pump core. That
-run failed: the pump bench reached its time-out at tt and ss_cold while it
-shared the cores (design note 6.5), and the present commit, which runs one
-run a core again, has not been run whole. "pending" means the covering run
+clone (`make test` with 16 runs at once), on the extracted pump core; that
+run failed only through pump-bench time-outs (design note 6.5). States that
+name 6521bc3 come from the whole `make test` of that commit on a clean clone,
+one run a core, which ended SIGNOFF OPEN with every binding and mismatch row
+met (README). "pending" means the covering run
 does not exist yet and the item is on signoff/pending.
 
 .. list-table::
@@ -165,8 +166,9 @@ The table below gives the findings R3.1 to R3.10 in the same form.
        6.4): the trapezoidal rule rang undamped on the sequencer's logic
        nodes. The three decks that hold the sequencer damp it with
        xmu = 0.45 and hold the step to 5 ns (rail) and 2 ns (re-enable,
-       reset).
-     - Rail rows at every corner and the three mismatch rows: every binding row met at tt, ss_cold and ff_hot; over the four samples mean VOUT 5.986 to 6.044 V, ripple 71.0 mV or less and stress 4.27 V or less, met. Two stretch runs (pdis = 1 at ss_cold and ff_hot) still lost a flop: open as sequencer_flips.
+       reset). Stronger damping (xmu = 0.3) lost the state more often and
+       was taken back (6.6).
+     - Rail rows at every corner and the three mismatch rows, 6521bc3: every binding row met at tt, ss_cold and ff_hot; over the four samples mean VOUT 5.959 to 6.012 V, ripple 72.4 mV or less and stress 4.25 V or less, met. One stretch run (pdis = 1, ff_hot) lost the sequencer's state, and with xmu = 0.3 (658465f) six long runs did, one of them a mismatch sample: open as sequencer_flips and steady_decode.
    * - R3.2
      - The pump gave 20.4 uA at 6.0 V at ss_cold with VOUT forced, because a
        pump PMOS stops at V(k-1) + Vtp, and start-up took 20.4 us.
@@ -197,13 +199,14 @@ The table below gives the findings R3.1 to R3.10 in the same form.
        tolerance, and the locked rows need eleven.
      - serious for landing
      - Re-enable and reset benches of 24 and 19 us, faults aimed at block
-       benches, run time recorded, a faster stress routine and every long
-       run started at once (design notes 4.3, 6.2 and 6.4).
-     - The sign-off of 8976188 took 119 minutes (7130 s) on the CI machine,
-       and the local run of 7214080 took 121 minutes (7243 s) with 16 runs
-       at once. A rail run took 82 to 103 minutes of wall time with 16 runs
-       sharing eight cores, against the plan's 15 minutes of one core: open
-       on signoff/pending (rail_runtime).
+       benches, run time recorded, a faster stress routine, a sequencer of
+       695 transistors in place of 870 (design notes 4.3, 4.4, 6.2, 6.4 and
+       6.5); starting every long run at once was tried and taken back.
+     - The sign-off took 99 minutes (5949 s) on the CI machine for 7152c94,
+       and the whole `make test` of 6521bc3 94 minutes (5664 s) here, with
+       two scratch runs beside it for 16 minutes. A rail run took 36 to
+       49 minutes of wall time one run a core, against the plan's
+       15 minutes: open on signoff/pending (rail_runtime).
    * - R3.6
      - A lossless stage gives only 2fC (swing - dV), so the first load-line
        floors were beyond reach.

@@ -27,7 +27,10 @@ module nb_seq (
     //   RELEASE                 PRE_N high and PRE_O low
     //   STOP                    the divider on and nothing else
     // None of the other 26 codes is reachable; each of them reaches one of
-    // the six states within three cycles.
+    // the six states within three cycles of a running core clock. The
+    // clock-stop term below reads the RUN bit alone, so a code with that bit
+    // and READY set holds with the clock stopped until EN falls (an open
+    // fault, steady_decode on signoff/pending).
     //
     //                          PRE_N PRE_O DIV  RUN  SETTLE
     typedef enum logic [4:0] {

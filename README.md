@@ -33,7 +33,7 @@ and the exit and raises READY.
 ## 2 Results
 
 The table below gives every row of the sign-off at the three corners, the
-worst value at each, from the whole `make test` of commit 7214080 on a clean
+worst value at each, from the whole `make test` of commit 6521bc3 on a clean
 clone (written by `make results` from build/signoff/nest_boost/spec/
 values.csv; runs in build/signoff/nest_boost/spec/BENCH/CORNER). The
 mismatch samples at tt are folded into the tt column. The rail, re-enable,
@@ -41,33 +41,33 @@ reset and pump benches hold the drawn pump core, extracted with capacitance;
 the clock driver, divider, comparator and the stage bench's lone stage are
 simulated from their schematics; the sequencer is kit standard cells
 extracted with capacitance. The three decks that hold the sequencer damp the
-trapezoidal rule (xmu = 0.45, design note 6.4). The rows of the model,
-the sequencer's own benches and its flow are not built yet, and the pump
-bench's rows have no value in that run (below).
+trapezoidal rule (xmu = 0.45, design notes 6.4 and 6.6). The rows of the
+model, the sequencer's own benches and its flow are not built yet and have
+no value.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |-----|-------|-------|------|------|------|
 | regulation_typical | rail | 5.76 to 6.24 V | 6.004 | - | - |
-| vout_mean | rail | 5.76 to 6.24 V | 6.004 | 5.997 | 5.993 |
-| ripple | rail | <= 200 mV | 61.02 | 50.03 | 60.18 |
-| t_settle | rail | <= 15 us | 5.014 | 7.866 | 3.805 |
-| stress | rail | <= 5.5 V | 4.238 | 4.402 | 4.321 |
-| t_discharge | rail | <= 3 us | 0.6779 | 0.7377 | 0.6532 |
-| supply_current | rail | <= 250 uA | 95.12 | - | - |
-| standby_current | rail | <= 2 uA | - | - | 0.4504 |
-| vout_mean_mismatch | rail | 5.76 to 6.24 V | 6.044 | - | - |
-| ripple_mismatch | rail | <= 200 mV | 70.99 | - | - |
-| stress_mismatch | rail | <= 5.5 V | 4.274 | - | - |
-| efficiency (stretch) | rail | >= 25 % | 35.07 | - | - |
+| vout_mean | rail | 5.76 to 6.24 V | 6.004 | 5.998 | 5.993 |
+| ripple | rail | <= 200 mV | 60.94 | 52.05 | 70.9 |
+| t_settle | rail | <= 15 us | 5.013 | 7.865 | 3.906 |
+| stress | rail | <= 5.5 V | 4.239 | 4.405 | 4.323 |
+| t_discharge | rail | <= 3 us | 0.6779 | 0.7387 | 0.6527 |
+| supply_current | rail | <= 250 uA | 95.21 | - | - |
+| standby_current | rail | <= 2 uA | - | - | 0.4487 |
+| vout_mean_mismatch | rail | 5.76 to 6.24 V | 5.959 | - | - |
+| ripple_mismatch | rail | <= 200 mV | 72.39 | - | - |
+| stress_mismatch | rail | <= 5.5 V | 4.248 | - | - |
+| efficiency (stretch) | rail | >= 25 % | 35.03 | - | - |
 | vout_mean_30ua (stretch) | rail | 5.76 to 6.24 V | 5.985 | - | - |
-| stress_conventional (stretch) | rail | printed | 4.33 | 4.476 | 4.332 |
+| stress_conventional (stretch) | rail | printed | 4.311 | 4.482 | 6.075 |
 | standby_stage_excess | rail | <= 200 mV | -0.032 | 0.001 | -0.015 |
-| pump_bursts | rail | >= 5 | 67 | 78 | 80 |
-| reenable_stress | reenable | <= 5.5 V | 4.24 | 4.407 | 4.203 |
-| reenable_settle_first | reenable | <= 15 us | 5.06 | 7.872 | 3.607 |
+| pump_bursts | rail | >= 5 | 67 | 76 | 79 |
+| reenable_stress | reenable | <= 5.5 V | 4.24 | 4.406 | 4.254 |
+| reenable_settle_first | reenable | <= 15 us | 5.06 | 7.871 | 3.607 |
 | reenable_settle_restart | reenable | <= 15 us | 5.044 | 7.749 | 3.546 |
-| reset_stress | reset | <= 5.5 V | 4.312 | 4.458 | 4.26 |
-| reset_divider_open | reset | <= 0.5 V | 0.000349 | -0.000336 | 0.002975 |
+| reset_stress | reset | <= 5.5 V | 4.312 | 4.46 | 4.209 |
+| reset_divider_open | reset | <= 0.5 V | 7e-6 | -0.000293 | 0.000539 |
 | clkgen_nonoverlap | clkgen | >= 1 ns | 3.485 | 4.839 | 2.683 |
 | clkgen_rise | clkgen | <= 5 ns | 1.239 | 1.733 | 1.195 |
 | clkgen_fall | clkgen | <= 5 ns | 0.992 | 0.97 | 1.092 |
@@ -80,6 +80,14 @@ bench's rows have no value in that run (below).
 | clkgen_gate_rise | clkgen | <= 3 ns | 1.095 | 1.535 | 1.06 |
 | clkgen_gate_fall | clkgen | <= 3 ns | 0.826 | 0.812 | 0.906 |
 | clkgen_wake | clkgen | <= 200 ns | 2.115 | 3.104 | 1.921 |
+| pump_startup | pump | <= 10.5 us | 4.645 | 7.328 | 3.276 |
+| pump_packet | pump | <= 56 mV | 34.49 | 21.14 | 50.37 |
+| pump_current_top | pump | >= 12 uA | 34.16 | 20.06 | 50.94 |
+| output_switch_resistance | pump | <= 9 kOhm | 1.083 | 1.283 | 0.9808 |
+| pump_exit_nodes | pump | <= 100 mV | 0.00115 | 0.001162 | 0.001189 |
+| pump_exit_nodes_b | pump | <= 100 mV | 0.00116 | 0.001173 | 0.001208 |
+| pump_exit_outputs | pump | <= 100 mV | 2.676 | 3.413 | 2.355 |
+| pump_exit_vout | pump | <= 200 mV | 10.44 | 13.32 | 9.19 |
 | stage_reverse_charge | stage | <= 5 % | 0.2368 | 0.08789 | 0.1436 |
 | stage_exit_a | stage | <= 100 mV | 0.001059 | 0.0008613 | 0.001201 |
 | stage_exit_b | stage | <= 100 mV | 0.001074 | 0.0008792 | 0.001225 |
@@ -97,27 +105,20 @@ bench's rows have no value in that run (below).
 | divider_compensation | divider | 90 to 110 % | 100.9 | 96.8 | 104.1 |
 | divider_current | divider | <= 2.5 uA | 1.997 | 1.866 | 2.191 |
 
-That run ended SIGNOFF FAIL. Every row with a value above is met, and so
-are the three mismatch rows with their four samples. The pump bench rows have
-no value: that run started 16 runs at once on the eight cores, and the pump
-bench reached its 30-minute time-out at tt and ss_cold (design note 6.5). At
-ff_hot it printed a start-up of 3.28 us, a packet of 50.4 mV, 50.9 uA at
-6.24 V and an output switch of 0.98 kOhm, all within their rows; run alone
-afterwards (`signoff sim` of a2f9e91, one run a core, 9 minutes each) the
-pump bench met every row at tt (start-up 4.64 us, packet 34.5 mV, 34.2 uA at
-6.24 V, 1.08 kOhm) and at ss_cold (7.33 us, 21.1 mV, 20.1 uA, 1.28 kOhm).
-The present commit runs one
-run a core again and has not been run whole. The pump core passes drc and
-lvs in signoff/nb_pump.toml (519.87 x 154.81 um), and both planted faults
-are caught. Of the stretch rows, the efficiency and the 30 uA load are met;
-the conventional pump (pdis = 1) prints its stress, but at ss_cold and ff_hot
-the sequencer lost a flop's state in those runs (design note 6.4 and
-signoff/pending).
+That run ended SIGNOFF OPEN on signoff/nest_boost.toml and SIGNOFF PASS on signoff/nb_pump.toml. Every binding row was met at tt, ss_cold and ff_hot on the extracted core, and so were the three mismatch rows with their four samples; the rows without a value are the seven locked rows of parts not built yet, all on signoff/pending.
 
-The whole `make test` took 121 minutes (7243 s) on eight cores, with the
-crossed-corner sweep running beside it on one core, above the 90-minute
-budget; each bench's time is in design note 6.5. Every open item, with its
-reason, is on signoff/pending.
+One of the seventeen long runs lost the sequencer's state: the stretch run with pdis = 1 at ff_hot, at 5.35 us and again at 14.52 us, where an upset held with the core clock stopped until EN fell (design note 4.5). Its stress of 6.08 V is therefore no clean figure of the conventional pump; at tt and ss_cold that run printed 4.31 and 4.48 V. In the run of the previous commit (658465f, xmu = 0.3) six long runs lost the state and a mismatch sample failed two binding rows (design note 6.6), so any transistor run of the sequencer can still lose its state (sequencer_flips on signoff/pending).
+
+The pump core passes drc and lvs in signoff/nb_pump.toml, and both planted
+faults are caught. The pump bench met every row at the two fast crossed
+corners when run again (design note 7.1); the comparator's current at
+the two slow crossings stays listed.
+
+The whole `make test` of 6521bc3 took 94 minutes (5664 s) on eight
+cores here, with two crossed-corner pump runs beside it for 16 minutes, above
+the 90-minute budget. The sign-off of 7152c94 had taken 99 minutes on the CI
+machine. Each bench's time is in design notes 6.5 and 6.6. Every open item,
+with its reason, is on signoff/pending.
 
 ## 3 Use
 
