@@ -105,9 +105,20 @@ no value.
 | divider_compensation | divider | 90 to 110 % | 100.9 | 96.8 | 104.1 |
 | divider_current | divider | <= 2.5 uA | 1.997 | 1.866 | 2.191 |
 
-That run ended SIGNOFF OPEN on signoff/nest_boost.toml and SIGNOFF PASS on signoff/nb_pump.toml. Every binding row was met at tt, ss_cold and ff_hot on the extracted core, and so were the three mismatch rows with their four samples; the rows without a value are the seven locked rows of parts not built yet, all on signoff/pending.
+That run ended SIGNOFF OPEN on signoff/nest_boost.toml and SIGNOFF PASS on
+signoff/nb_pump.toml. Every binding row was met at tt, ss_cold and ff_hot on
+the extracted core, and so were the three mismatch rows with their four
+samples; the rows without a value are the seven locked rows of parts not
+built yet, all on signoff/pending.
 
-One of the seventeen long runs lost the sequencer's state: the stretch run with pdis = 1 at ff_hot, at 5.35 us and again at 14.52 us, where an upset held with the core clock stopped until EN fell (design note 4.5). Its stress of 6.08 V is therefore no clean figure of the conventional pump; at tt and ss_cold that run printed 4.31 and 4.48 V. In the run of the previous commit (658465f, xmu = 0.3) six long runs lost the state and a mismatch sample failed two binding rows (design note 6.6), so any transistor run of the sequencer can still lose its state (sequencer_flips on signoff/pending).
+One of the seventeen long runs lost the sequencer's state: the stretch run
+with pdis = 1 at ff_hot, at 5.35 us and again at 14.52 us, where an upset
+held with the core clock stopped until EN fell (design note 4.5). Its stress
+of 6.08 V is therefore no clean figure of the conventional pump; at tt and
+ss_cold that run printed 4.31 and 4.48 V. In the run of the previous commit
+(658465f, xmu = 0.3) six long runs lost the state and a mismatch sample
+failed two binding rows (design note 6.6), so any transistor run of the
+sequencer can still lose its state (sequencer_flips on signoff/pending).
 
 The pump core passes drc and lvs in signoff/nb_pump.toml, and both planted
 faults are caught. The pump bench met every row at the two fast crossed
