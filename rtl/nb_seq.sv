@@ -28,9 +28,8 @@ module nb_seq (
     //   STOP                    the divider on and nothing else
     // None of the other 26 codes is reachable; each of them reaches one of
     // the six states within three cycles of a running core clock. The
-    // clock-stop term below reads the RUN bit alone, so a code with that bit
-    // and READY set holds with the clock stopped until EN falls (an open
-    // fault, steady_decode on signoff/pending).
+    // clock-stop term below takes the whole RUN code, so no unused code can
+    // stop the core clock.
     //
     //                          PRE_N PRE_O DIV  RUN  SETTLE
     typedef enum logic [4:0] {
@@ -77,8 +76,10 @@ module nb_seq (
 
     // Once READY is up, no flop changes until EN falls, so their clock stops
     // and the raw EN restarts it. The synchronisers then see the fall on the
-    // same edges as with a free-running clock.
-    assign steady = in_run & enable_meta & enable_sync & READY & EN;
+    // same edges as with a free-running clock. The stop takes the full RUN
+    // code: with the RUN bit alone, an upset into an unused code with that
+    // bit set would hold with the clock stopped (design note 4.5).
+    assign steady = (state == RUN) & enable_meta & enable_sync & READY & EN;
 
     nb_clock_gate sequencer_gate (
         .CLK  (CLK),

@@ -48,6 +48,7 @@ C {devices/lab_pin.sym} 20 -910 0 0 {name=l5 sig_type=std_logic lab=pair_p}
 C {devices/lab_pin.sym} 20 -850 0 0 {name=l6 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 -880 0 0 {name=l7 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 20 -880 0 0 {name=l8 sig_type=std_logic lab=VSS}
+T {as M1} 90 -890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -1240 0 0 {name=M3
 L=2
 W=2
@@ -85,6 +86,7 @@ C {devices/lab_pin.sym} 20 -1150 0 0 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -1090 0 0 {name=l14 sig_type=std_logic lab=pair_p}
 C {devices/lab_pin.sym} -20 -1120 0 0 {name=l15 sig_type=std_logic lab=pair_p}
 C {devices/lab_pin.sym} 20 -1120 0 0 {name=l16 sig_type=std_logic lab=VDD}
+T {as M3} 90 -1126 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -760 0 0 {name=M5
 L=2
 W=4
@@ -141,6 +143,7 @@ C {devices/lab_pin.sym} 20 -510 0 0 {name=l25 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -450 0 0 {name=l26 sig_type=std_logic lab=stage}
 C {devices/lab_pin.sym} -20 -480 0 0 {name=l27 sig_type=std_logic lab=pair_p}
 C {devices/lab_pin.sym} 20 -480 0 0 {name=l28 sig_type=std_logic lab=VDD}
+T {as M6, sources into stage} 90 -486 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -360 0 0 {name=M8
 L=2
 W=3
@@ -159,6 +162,7 @@ C {devices/lab_pin.sym} 20 -390 0 0 {name=l29 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 -360 0 0 {name=l31 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 20 -360 0 0 {name=l32 sig_type=std_logic lab=VSS}
+T {NMOS mirror, 1:1 into M9} 90 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -240 0 0 {name=M9
 L=2
 W=3
@@ -177,6 +181,7 @@ C {devices/lab_pin.sym} 20 -270 0 0 {name=l33 sig_type=std_logic lab=stage}
 C {devices/lab_pin.sym} 20 -210 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 -240 0 0 {name=l35 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 20 -240 0 0 {name=l36 sig_type=std_logic lab=VSS}
+T {as M8, sinks the M6 copy} 90 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -1240 0 0 {name=M14
 L=0.5
 W=1
@@ -204,7 +209,7 @@ mult=1}
 C {devices/lab_pin.sym} 800 -1150 0 0 {name=l41 sig_type=std_logic lab=bias_top}
 C {devices/lab_pin.sym} 800 -1090 0 0 {name=l42 sig_type=std_logic lab=r1}
 C {devices/lab_pin.sym} 780 -1120 0 0 {name=l43 sig_type=std_logic lab=VSS}
-T {8 units as in the divider, 1.1 Mohm, 1 uA} 840 -1130 0 0 0.2 0.2 {}
+T {8 units as in the divider, 1.2 Mohm, about 1 uA} 920 -1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 -1040 0 0 {name=R2
 L=150
 model=res_high_po_0p35
@@ -213,6 +218,7 @@ mult=1}
 C {devices/lab_pin.sym} 800 -1070 0 0 {name=l44 sig_type=std_logic lab=r1}
 C {devices/lab_pin.sym} 800 -1010 0 0 {name=l45 sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} 780 -1040 0 0 {name=l46 sig_type=std_logic lab=VSS}
+T {as R1} 920 -1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 -960 0 0 {name=R3
 L=150
 model=res_high_po_0p35
@@ -221,6 +227,7 @@ mult=1}
 C {devices/lab_pin.sym} 800 -990 0 0 {name=l47 sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} 800 -930 0 0 {name=l48 sig_type=std_logic lab=r3}
 C {devices/lab_pin.sym} 780 -960 0 0 {name=l49 sig_type=std_logic lab=VSS}
+T {as R1} 920 -970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 -880 0 0 {name=R4
 L=150
 model=res_high_po_0p35
@@ -229,6 +236,7 @@ mult=1}
 C {devices/lab_pin.sym} 800 -910 0 0 {name=l50 sig_type=std_logic lab=r3}
 C {devices/lab_pin.sym} 800 -850 0 0 {name=l51 sig_type=std_logic lab=r4}
 C {devices/lab_pin.sym} 780 -880 0 0 {name=l52 sig_type=std_logic lab=VSS}
+T {as R1} 920 -890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 -800 0 0 {name=R5
 L=150
 model=res_high_po_0p35
@@ -237,6 +245,7 @@ mult=1}
 C {devices/lab_pin.sym} 800 -830 0 0 {name=l53 sig_type=std_logic lab=r4}
 C {devices/lab_pin.sym} 800 -770 0 0 {name=l54 sig_type=std_logic lab=r5}
 C {devices/lab_pin.sym} 780 -800 0 0 {name=l55 sig_type=std_logic lab=VSS}
+T {as R1} 920 -810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 -720 0 0 {name=R6
 L=150
 model=res_high_po_0p35
@@ -245,6 +254,7 @@ mult=1}
 C {devices/lab_pin.sym} 800 -750 0 0 {name=l56 sig_type=std_logic lab=r5}
 C {devices/lab_pin.sym} 800 -690 0 0 {name=l57 sig_type=std_logic lab=r6}
 C {devices/lab_pin.sym} 780 -720 0 0 {name=l58 sig_type=std_logic lab=VSS}
+T {as R1} 920 -730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 -640 0 0 {name=R7
 L=150
 model=res_high_po_0p35
@@ -253,6 +263,7 @@ mult=1}
 C {devices/lab_pin.sym} 800 -670 0 0 {name=l59 sig_type=std_logic lab=r6}
 C {devices/lab_pin.sym} 800 -610 0 0 {name=l60 sig_type=std_logic lab=r7}
 C {devices/lab_pin.sym} 780 -640 0 0 {name=l61 sig_type=std_logic lab=VSS}
+T {as R1} 920 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 -560 0 0 {name=R8
 L=150
 model=res_high_po_0p35
@@ -261,6 +272,7 @@ mult=1}
 C {devices/lab_pin.sym} 800 -590 0 0 {name=l62 sig_type=std_logic lab=r7}
 C {devices/lab_pin.sym} 800 -530 0 0 {name=l63 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 780 -560 0 0 {name=l64 sig_type=std_logic lab=VSS}
+T {as R1} 920 -570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=M10
 L=2
 W=1
@@ -279,6 +291,7 @@ C {devices/lab_pin.sym} 820 -430 0 0 {name=l65 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 820 -370 0 0 {name=l66 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l67 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 820 -400 0 0 {name=l68 sig_type=std_logic lab=VSS}
+T {bias diode, same L as M5 for the 4x tail} 890 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -280 0 0 {name=M15
 L=0.15
 W=0.42
@@ -297,6 +310,7 @@ C {devices/lab_pin.sym} 820 -310 0 0 {name=l69 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 820 -250 0 0 {name=l70 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 -280 0 0 {name=l71 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 820 -280 0 0 {name=l72 sig_type=std_logic lab=VSS}
+T {clamps nbias in standby, minimum size} 890 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -1000 0 0 {name=M11
 L=9
 W=0.42
@@ -353,6 +367,7 @@ C {devices/lab_pin.sym} 1520 -790 0 0 {name=l81 sig_type=std_logic lab=pair_n}
 C {devices/lab_pin.sym} 1520 -730 0 0 {name=l82 sig_type=std_logic lab=hyst}
 C {devices/lab_pin.sym} 1480 -760 0 0 {name=l83 sig_type=std_logic lab=pump_b}
 C {devices/lab_pin.sym} 1520 -760 0 0 {name=l84 sig_type=std_logic lab=VSS}
+T {as M12, pair_n side} 1590 -770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -600 0 0 {name=M16
 L=0.15
 W=0.42
@@ -390,6 +405,7 @@ C {devices/lab_pin.sym} 1520 -510 0 0 {name=l89 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1520 -450 0 0 {name=l90 sig_type=std_logic lab=pair_p}
 C {devices/lab_pin.sym} 1480 -480 0 0 {name=l91 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 1520 -480 0 0 {name=l92 sig_type=std_logic lab=VDD}
+T {as M16, on pair_p} 1590 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -360 0 0 {name=M18
 L=0.15
 W=0.42
@@ -408,6 +424,7 @@ C {devices/lab_pin.sym} 1520 -390 0 0 {name=l93 sig_type=std_logic lab=stage}
 C {devices/lab_pin.sym} 1520 -330 0 0 {name=l94 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1480 -360 0 0 {name=l95 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 1520 -360 0 0 {name=l96 sig_type=std_logic lab=VSS}
+T {as M16, holds stage low} 1590 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -1240 0 0 {name=M19
 L=0.15
 W=0.84
@@ -445,6 +462,7 @@ C {devices/lab_pin.sym} 2220 -1150 0 0 {name=l101 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 2220 -1090 0 0 {name=l102 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2180 -1120 0 0 {name=l103 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 2220 -1120 0 0 {name=l104 sig_type=std_logic lab=VSS}
+T {en_b inverter NMOS, minimum} 2290 -1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -1000 0 0 {name=M21
 L=0.15
 W=0.84
@@ -463,6 +481,7 @@ C {devices/lab_pin.sym} 2220 -1030 0 0 {name=l105 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2220 -970 0 0 {name=l106 sig_type=std_logic lab=pump_b}
 C {devices/lab_pin.sym} 2180 -1000 0 0 {name=l107 sig_type=std_logic lab=stage}
 C {devices/lab_pin.sym} 2220 -1000 0 0 {name=l108 sig_type=std_logic lab=VDD}
+T {stage inverter, as M19} 2290 -1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 -880 0 0 {name=M22
 L=0.15
 W=0.42
@@ -481,6 +500,7 @@ C {devices/lab_pin.sym} 2220 -910 0 0 {name=l109 sig_type=std_logic lab=pump_b}
 C {devices/lab_pin.sym} 2220 -850 0 0 {name=l110 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2180 -880 0 0 {name=l111 sig_type=std_logic lab=stage}
 C {devices/lab_pin.sym} 2220 -880 0 0 {name=l112 sig_type=std_logic lab=VSS}
+T {as M20} 2290 -890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -760 0 0 {name=M23
 L=0.15
 W=2
@@ -518,6 +538,7 @@ C {devices/lab_pin.sym} 2220 -670 0 0 {name=l117 sig_type=std_logic lab=nor_mid}
 C {devices/lab_pin.sym} 2220 -610 0 0 {name=l118 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 2180 -640 0 0 {name=l119 sig_type=std_logic lab=pump_b}
 C {devices/lab_pin.sym} 2220 -640 0 0 {name=l120 sig_type=std_logic lab=VDD}
+T {stacked with M23, both widened to 2 um} 2290 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 -520 0 0 {name=M25
 L=0.15
 W=0.84
@@ -536,6 +557,7 @@ C {devices/lab_pin.sym} 2220 -550 0 0 {name=l121 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 2220 -490 0 0 {name=l122 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2180 -520 0 0 {name=l123 sig_type=std_logic lab=pump_b}
 C {devices/lab_pin.sym} 2220 -520 0 0 {name=l124 sig_type=std_logic lab=VSS}
+T {2x minimum, drives PUMP off the block} 2290 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 -400 0 0 {name=M26
 L=0.15
 W=0.84
@@ -554,3 +576,4 @@ C {devices/lab_pin.sym} 2220 -430 0 0 {name=l125 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 2220 -370 0 0 {name=l126 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2180 -400 0 0 {name=l127 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 2220 -400 0 0 {name=l128 sig_type=std_logic lab=VSS}
+T {as M25, holds OUT low in standby} 2290 -410 0 0 0.2 0.2 {}
