@@ -36,8 +36,9 @@ vmark_load mark_load 0 {iload}
 xnb vdd vss clk rst_n en vref pdis vout ready nest_boost
 
 * EN rises at 5 us, once the exit that follows reset has ended in standby.
-* The step is held to 5 ns, as it was when the flops were first seen to
-* lose their state (design note 6.3).
+* The step is held to 2 ns, as in the re-enable and reset decks. With 5 ns
+* the sequencer's flops could take their opposite state in the one long step
+* in which PUMP fell (design note 6.7).
 * xmu = 0.45 damps the trapezoidal rule. At the plain 0.5 every logic node of
 * the transistor sequencer rang from step to step by about 40 uV, never
 * decaying, and a flop now and then jumped to its other state within one
@@ -45,7 +46,7 @@ xnb vdd vss clk rst_n en vref pdis vout ready nest_boost
 * With xmu = 0.3 the sequencer's state was lost more often, not less
 * (design note 6.6).
 .options klu xmu=0.45
-.tran 10n {ten+45u} 0 5n
+.tran 10n {ten+45u} 0 2n
 
 * Saved nets: figures, then every 5 V device terminal for the stress routine
 .save v(vout) v(vdd) v(vdd_src) v(en) v(ready) i(vsupply) i(vmeter) v(mark_en)

@@ -641,6 +641,74 @@ two crossed-corner pump runs beside it for 16 minutes (7.1), still above the
 The flips stay on signoff/pending (sequencer_flips), and so does the run
 time (rail_runtime).
 
+6.7 Flops lost in the step where PUMP fell
+------------------------------------------
+
+The whole `make test` of 807ac69 (the 704-transistor sequencer of 4.5) on a
+clean clone was stopped after 62 minutes, because two of its first nine
+rail runs had lost the sequencer's state and failed binding rows: the rail
+at ss_cold (mean 5.381 V, ripple 4002 mV) and the 30 uA stretch run at tt
+(5.486 V, 4103 mV). In both, READY, PRE_N and DIV_EN changed at once
+(30.236 and 36.134 us) in the one step in which the comparator's output
+fell from VDD to ground, a step of 3.4 ns at ss_cold and 3.9 ns at tt. The
+next clock edge took the unused code to TAIL, since the clock now runs
+on any code but RUN (4.5), and pumping began again 0.22 us later from a
+partly discharged VOUT, inside the regulated window. The case of 6.6 (mismatch sample 1, 2.1 ns step) fell at the
+comparator's trip in the same way.
+
+The ss_cold deck repeats the event at the same time point. A copy with the
+sequencer's nets saved shows twelve of its sixteen flops taking their
+opposite state within that step (the four synchroniser flops, armed, READY,
+three state bits and three bits of the tail count), while EN, CLK and VDD
+stayed within 0.6 mV. The
+trip is the comparator's positive feedback resolving in much less than a
+nanosecond, and the trapezoidal rule with a step many times that time
+constant can resolve a regenerative node either way, so the Newton solution
+of that step landed with the latches inverted. The same deck was run to
+31 us with only the largest step changed (scratch copies, seven runs
+sharing the cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rail at ss_cold, to 31 us
+     - 5 ns (as signed off)
+     - 2 ns
+     - 1 ns
+   * - Sequencer state
+     - lost at 30.236 us
+     - kept
+     - kept
+   * - Mean VOUT, 20 to 30 us (V)
+     - 5.99798
+     - 5.99752
+     - 5.99757
+   * - Ripple, 20 to 30 us (mV)
+     - 52.08
+     - 53.34
+     - 51.58
+   * - Time to 5.76 V (us)
+     - 7.8657
+     - 7.8656
+     - 7.8670
+   * - Time points
+     - 37,143
+     - 43,532
+     - 55,032
+   * - CPU (s)
+     - 1,419
+     - 1,548
+     - 1,700
+
+RESULTS_30UA
+
+The rail deck now holds the step to 2 ns, as the re-enable and reset decks
+have since 6.3. Those six runs, at xmu = 0.45 and 2 ns, kept every state in
+the sign-offs of 7214080 and 6521bc3, where the rail runs at 5 ns lost it
+three times in twenty-two. One run each cannot show that 2 ns removes the
+fault rather than moving it, so sequencer_flips stays on signoff/pending.
+RESULTS_CI
+
 
 7 Crossed corners
 =================
