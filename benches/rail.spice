@@ -36,9 +36,9 @@ vmark_load mark_load 0 {iload}
 xnb vdd vss clk rst_n en vref pdis vout ready nest_boost
 
 * EN rises at 5 us, once the exit that follows reset has ended in standby.
-* The step is held to 2 ns, as in the re-enable and reset decks. With 5 ns
-* the sequencer's flops could take their opposite state in the one long step
-* in which PUMP fell (design note 6.7).
+* The step is held to 2 ns, as in the re-enable and reset decks. The flops
+* can still take their opposite state in a step just after PUMP falls, with
+* 5 ns and with 2 ns (design note 6.7).
 * xmu = 0.45 damps the trapezoidal rule. At the plain 0.5 every logic node of
 * the transistor sequencer rang from step to step by about 40 uV, never
 * decaying, and a flop now and then jumped to its other state within one

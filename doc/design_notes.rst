@@ -653,18 +653,19 @@ at ss_cold (mean 5.381 V, ripple 4002 mV) and the 30 uA stretch run at tt
 fell from VDD to ground, a step of 3.4 ns at ss_cold and 3.9 ns at tt. The
 next clock edge took the unused code to TAIL, since the clock now runs
 on any code but RUN (4.5), and pumping began again 0.22 us later from a
-partly discharged VOUT, inside the regulated window. The case of 6.6 (mismatch sample 1, 2.1 ns step) fell at the
-comparator's trip in the same way.
+partly discharged VOUT, inside the regulated window. The case of 6.6
+(mismatch sample 1, 2.1 ns step) fell at the comparator's trip in the same
+way.
 
 The ss_cold deck repeats the event at the same time point. A copy with the
 sequencer's nets saved shows twelve of its sixteen flops taking their
 opposite state within that step (the four synchroniser flops, armed, READY,
 three state bits and three bits of the tail count), while EN, CLK and VDD
-stayed within 0.6 mV. The
-trip is the comparator's positive feedback resolving in much less than a
-nanosecond, and the trapezoidal rule with a step many times that time
-constant can resolve a regenerative node either way, so the Newton solution
-of that step landed with the latches inverted. The same deck was run to
+stayed within 0.6 mV. The trip is the comparator's positive feedback
+resolving in much less than a nanosecond. The trapezoidal rule with a step
+many times that time constant can resolve a regenerative node either way,
+and the Newton solution of that step landed with the latches inverted; this
+reading was not tested further. The same deck was run to
 31 us with only the largest step changed (scratch copies, seven runs
 sharing the cores):
 
@@ -700,14 +701,53 @@ sharing the cores):
      - 1,548
      - 1,700
 
-RESULTS_30UA
+The Gear rule (method = gear), which damps stiff modes, had not reached
+31 us on the same deck after 37 minutes, against 24 minutes for the
+signed-off setting, so it would not fit the sign-off's time and was
+stopped there.
 
-The rail deck now holds the step to 2 ns, as the re-enable and reset decks
-have since 6.3. Those six runs, at xmu = 0.45 and 2 ns, kept every state in
-the sign-offs of 7214080 and 6521bc3, where the rail runs at 5 ns lost it
-three times in twenty-two. One run each cannot show that 2 ns removes the
-fault rather than moving it, so sequencer_flips stays on signoff/pending.
-RESULTS_CI
+The rail deck was then held to 2 ns, as the re-enable and reset decks have
+been since 6.3. Those six runs, at xmu = 0.45 and 2 ns, had kept every state
+in the sign-offs of 7214080 and 6521bc3, where the rail runs at 5 ns lost it
+three times in twenty-two. The whole `make test` of 6cb3d30 with that deck
+took 88 minutes (5296 s) here with nothing beside it, and ended SIGNOFF FAIL
+on one run: the rail at ff_hot lost the sequencer's state at 35.528 us, in a
+1.2 ns step two steps after the comparator's output had fallen (mean
+5.697 V, ripple 3810 mV). The other sixteen long runs kept every state and
+met their rows, the rail at ss_cold and the 30 uA run among them. The 2 ns
+step therefore moves the fault rather than removing it. It is kept, at 9%
+more CPU, because it removed the one event that repeats bit for bit.
+Against the 5 ns runs of 6521bc3, which also had the 695-transistor
+sequencer, the means at tt and ss_cold moved by 0.02% or less, the ripples
+by up to 3.6%, and the settling time at ff_hot from 3.906 to 3.557 us. This
+is the fourth recorded attempt, and sequencer_flips stays on
+signoff/pending. Each run of that sign-off took the wall time below, one
+run a core (run.sp written to run.log last written).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, commit 6cb3d30, one run a core
+     - Runs
+     - Wall time each (min)
+   * - rail
+     - 11
+     - 33 to 45, and the 30 uA run 56
+   * - reenable
+     - 3
+     - 26 to 29
+   * - reset
+     - 3
+     - 15 to 16
+   * - pump
+     - 3
+     - 10 to 11
+   * - stage
+     - 3
+     - 6 to 7
+   * - clkgen, divider, comparator
+     - 39
+     - 1 or less
 
 
 7 Crossed corners

@@ -23,8 +23,11 @@ clone (`make test` with 16 runs at once), on the extracted pump core; that
 run failed only through pump-bench time-outs (design note 6.5). States that
 name 6521bc3 come from the whole `make test` of that commit on a clean clone,
 one run a core, which ended SIGNOFF OPEN with every binding and mismatch row
-met (README). "pending" means the covering run
-does not exist yet and the item is on signoff/pending.
+met (README). States that name 6cb3d30 come from the whole `make test` of
+that commit on a clean clone, one run a core, which ended SIGNOFF FAIL
+because the rail at ff_hot lost the sequencer's state (design note 6.7).
+"pending" means the covering run does not exist yet and the item is on
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +61,7 @@ does not exist yet and the item is on signoff/pending.
        between any two terminals.
      - Stage bench distances at the end of the exit, rows stage_exit_a,
        stage_exit_b and stage_exit_out: met at every corner, worst 0.0012 mV (A and B) and 3.41 mV (output, ss_cold). Rail stress_v with
-       pdis = 1 (stress_conventional, printed): 4.33 V at tt, 4.48 V at ss_cold, 4.33 V at ff_hot; the ss_cold and ff_hot runs lost a sequencer flop (design note 6.4), so this is no clean comparison yet (conventional_run and sequencer_flips on signoff/pending).
+       pdis = 1 (stress_conventional, printed), 6cb3d30: 4.33 V at tt, 4.48 V at ss_cold, 4.39 V at ff_hot, each run with every sequencer state kept.
    * - DR3
      - EN at 1 us fell inside the 32-cycle tail that follows reset and was
        acted on 2.7 us late, which pushed t_settle at ss_cold to 11.2 us.
@@ -165,10 +168,9 @@ The table below gives the findings R3.1 to R3.10 in the same form.
        jumped to their other state within one step (design notes 6.3 and
        6.4): the trapezoidal rule rang undamped on the sequencer's logic
        nodes. The three decks that hold the sequencer damp it with
-       xmu = 0.45 and hold the step to 5 ns (rail) and 2 ns (re-enable,
-       reset). Stronger damping (xmu = 0.3) lost the state more often and
+       xmu = 0.45 and hold the step to 2 ns (6.7). Stronger damping (xmu = 0.3) lost the state more often and
        was taken back (6.6).
-     - Rail rows at every corner and the three mismatch rows, 6521bc3: every binding row met at tt, ss_cold and ff_hot; over the four samples mean VOUT 5.959 to 6.012 V, ripple 72.4 mV or less and stress 4.25 V or less, met. One stretch run (pdis = 1, ff_hot) lost the sequencer's state, and with xmu = 0.3 (658465f) six long runs did, one of them a mismatch sample: open as sequencer_flips and steady_decode.
+     - Rail rows at every corner and the three mismatch rows, 6521bc3: every binding row met at tt, ss_cold and ff_hot; over the four samples mean VOUT 5.959 to 6.012 V, ripple 72.4 mV or less and stress 4.25 V or less, met. One stretch run (pdis = 1, ff_hot) lost the sequencer's state, and with xmu = 0.3 (658465f) six long runs did, one of them a mismatch sample. With the 704-transistor sequencer (clock stop on the full RUN code, design note 4.5) two rail runs of 807ac69 lost it with a 5 ns step, and with a 2 ns step the rail at ff_hot of 6cb3d30 did, failing vout_mean and ripple (5.697 V, 3810 mV); every other row of that run was met, the mismatch rows among them: open as sequencer_flips (design note 6.7).
    * - R3.2
      - The pump gave 20.4 uA at 6.0 V at ss_cold with VOUT forced, because a
        pump PMOS stops at V(k-1) + Vtp, and start-up took 20.4 us.
@@ -200,13 +202,14 @@ The table below gives the findings R3.1 to R3.10 in the same form.
      - serious for landing
      - Re-enable and reset benches of 24 and 19 us, faults aimed at block
        benches, run time recorded, a faster stress routine, a sequencer of
-       695 transistors in place of 870 (design notes 4.3, 4.4, 6.2, 6.4 and
-       6.5); starting every long run at once was tried and taken back.
-     - The sign-off took 99 minutes (5949 s) on the CI machine for 7152c94,
-       and the whole `make test` of 6521bc3 94 minutes (5664 s) here, with
-       two scratch runs beside it for 16 minutes. A rail run took 36 to
-       49 minutes of wall time one run a core, against the plan's
-       15 minutes: open on signoff/pending (rail_runtime).
+       704 transistors in place of 870 (design notes 4.3, 4.4, 4.5, 6.2,
+       6.4 and 6.5); starting every long run at once was tried and taken
+       back.
+     - The sign-off of c2711e6 took 84 minutes (5049 s) on the CI machine,
+       and the whole `make test` of 6cb3d30 88 minutes (5296 s) here. A
+       rail run took 33 to 45 minutes of wall time one run a core (design
+       note 6.7), against the plan's 15 minutes: open on signoff/pending
+       (rail_runtime).
    * - R3.6
      - A lossless stage gives only 2fC (swing - dV), so the first load-line
        floors were beyond reach.

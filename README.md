@@ -33,7 +33,7 @@ and the exit and raises READY.
 ## 2 Results
 
 The table below gives every row of the sign-off at the three corners, the
-worst value at each, from the whole `make test` of commit 6521bc3 on a clean
+worst value at each, from the whole `make test` of commit 6cb3d30 on a clean
 clone (written by `make results` from build/signoff/nest_boost/spec/
 values.csv; runs in build/signoff/nest_boost/spec/BENCH/CORNER). The
 mismatch samples at tt are folded into the tt column. The rail, re-enable,
@@ -48,26 +48,26 @@ no value.
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |-----|-------|-------|------|------|------|
 | regulation_typical | rail | 5.76 to 6.24 V | 6.004 | - | - |
-| vout_mean | rail | 5.76 to 6.24 V | 6.004 | 5.998 | 5.993 |
-| ripple | rail | <= 200 mV | 60.94 | 52.05 | 70.9 |
-| t_settle | rail | <= 15 us | 5.013 | 7.865 | 3.906 |
-| stress | rail | <= 5.5 V | 4.239 | 4.405 | 4.323 |
-| t_discharge | rail | <= 3 us | 0.6779 | 0.7387 | 0.6527 |
-| supply_current | rail | <= 250 uA | 95.21 | - | - |
+| vout_mean | rail | 5.76 to 6.24 V | 6.004 | 5.997 | 5.697 |
+| ripple | rail | <= 200 mV | 60.65 | 53.34 | 3810 |
+| t_settle | rail | <= 15 us | 5.014 | 7.865 | 3.557 |
+| stress | rail | <= 5.5 V | 4.239 | 4.406 | 4.296 |
+| t_discharge | rail | <= 3 us | 0.6777 | 0.7383 | 0.6505 |
+| supply_current | rail | <= 250 uA | 95.37 | - | - |
 | standby_current | rail | <= 2 uA | - | - | 0.4487 |
-| vout_mean_mismatch | rail | 5.76 to 6.24 V | 5.959 | - | - |
-| ripple_mismatch | rail | <= 200 mV | 72.39 | - | - |
-| stress_mismatch | rail | <= 5.5 V | 4.248 | - | - |
-| efficiency (stretch) | rail | >= 25 % | 35.03 | - | - |
-| vout_mean_30ua (stretch) | rail | 5.76 to 6.24 V | 5.985 | - | - |
-| stress_conventional (stretch) | rail | printed | 4.311 | 4.482 | 6.075 |
+| vout_mean_mismatch | rail | 5.76 to 6.24 V | 6.025 | - | - |
+| ripple_mismatch | rail | <= 200 mV | 69.77 | - | - |
+| stress_mismatch | rail | <= 5.5 V | 4.256 | - | - |
+| efficiency (stretch) | rail | >= 25 % | 34.98 | - | - |
+| vout_mean_30ua (stretch) | rail | 5.76 to 6.24 V | 5.983 | - | - |
+| stress_conventional (stretch) | rail | printed | 4.33 | 4.483 | 4.394 |
 | standby_stage_excess | rail | <= 200 mV | -0.032 | 0.001 | -0.015 |
-| pump_bursts | rail | >= 5 | 67 | 76 | 79 |
-| reenable_stress | reenable | <= 5.5 V | 4.24 | 4.406 | 4.254 |
+| pump_bursts | rail | >= 5 | 67 | 74 | 65 |
+| reenable_stress | reenable | <= 5.5 V | 4.235 | 4.406 | 4.238 |
 | reenable_settle_first | reenable | <= 15 us | 5.06 | 7.871 | 3.607 |
-| reenable_settle_restart | reenable | <= 15 us | 5.044 | 7.749 | 3.546 |
-| reset_stress | reset | <= 5.5 V | 4.312 | 4.46 | 4.209 |
-| reset_divider_open | reset | <= 0.5 V | 7e-6 | -0.000293 | 0.000539 |
+| reenable_settle_restart | reenable | <= 15 us | 5.094 | 7.749 | 3.546 |
+| reset_stress | reset | <= 5.5 V | 4.312 | 4.46 | 4.221 |
+| reset_divider_open | reset | <= 0.5 V | -3e-5 | -0.000289 | 0.000485 |
 | clkgen_nonoverlap | clkgen | >= 1 ns | 3.485 | 4.839 | 2.683 |
 | clkgen_rise | clkgen | <= 5 ns | 1.239 | 1.733 | 1.195 |
 | clkgen_fall | clkgen | <= 5 ns | 0.992 | 0.97 | 1.092 |
@@ -105,31 +105,30 @@ no value.
 | divider_compensation | divider | 90 to 110 % | 100.9 | 96.8 | 104.1 |
 | divider_current | divider | <= 2.5 uA | 1.997 | 1.866 | 2.191 |
 
-That run ended SIGNOFF OPEN on signoff/nest_boost.toml and SIGNOFF PASS on
-signoff/nb_pump.toml. Every binding row was met at tt, ss_cold and ff_hot on
-the extracted core, and so were the three mismatch rows with their four
-samples; the rows without a value are the seven locked rows of parts not
-built yet, all on signoff/pending.
-
-One of the seventeen long runs lost the sequencer's state: the stretch run
-with pdis = 1 at ff_hot, at 5.35 us and again at 14.52 us, where an upset
-held with the core clock stopped until EN fell (design note 4.5). Its stress
-of 6.08 V is therefore no clean figure of the conventional pump; at tt and
-ss_cold that run printed 4.31 and 4.48 V. In the run of the previous commit
-(658465f, xmu = 0.3) six long runs lost the state and a mismatch sample
-failed two binding rows (design note 6.6), so any transistor run of the
-sequencer can still lose its state (sequencer_flips on signoff/pending).
+That run ended SIGNOFF PASS on signoff/nb_pump.toml and SIGNOFF FAIL on
+signoff/nest_boost.toml. Every binding row was met at tt and ss_cold on the
+extracted core, and so were the three mismatch rows with their four samples,
+but the rail at ff_hot failed vout_mean and ripple (5.697 V, 3810 mV): its
+sequencer lost its state at 35.53 us, just after the comparator's output had
+fallen, and the rail restarted inside the regulated window (design note
+6.7). Both rows are now on signoff/pending with that figure and its cause.
+The whole `make test` of 807ac69, the same design with the rail deck's step
+held to 5 ns, was stopped after two rail runs (ss_cold and the 30 uA run)
+had failed in the same way. The last whole run with every binding row met
+is that of 6521bc3, whose sequencer still stopped its clock on the RUN bit
+alone (design note 4.5). Any transistor run of the sequencer can still lose
+its state (sequencer_flips on signoff/pending). The rows without a value are
+the seven locked rows of parts not built yet.
 
 The pump core passes drc and lvs in signoff/nb_pump.toml, and both planted
 faults are caught. The pump bench met every row at the two fast crossed
 corners when run again (design note 7.1); the comparator's current at
 the two slow crossings stays listed.
 
-The whole `make test` of 6521bc3 took 94 minutes (5664 s) on eight
-cores here, with two crossed-corner pump runs beside it for 16 minutes, above
-the 90-minute budget. The sign-off of 7152c94 had taken 99 minutes on the CI
-machine. Each bench's time is in design notes 6.5 and 6.6. Every open item,
-with its reason, is on signoff/pending.
+The whole `make test` of 6cb3d30 took 88 minutes (5296 s) on eight cores
+here, with nothing beside it. The sign-off of c2711e6 took 84 minutes
+(5049 s) on the CI machine. Each bench's time is in design notes 6.5, 6.6
+and 6.7. Every open item, with its reason, is on signoff/pending.
 
 ## 3 Use
 
