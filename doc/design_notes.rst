@@ -166,16 +166,16 @@ before 4.4 stopped the clock only on the exact RUN code.
 The clock-stop term now takes the full RUN code, which brought the gate
 netlist to 48 cells and 704 transistors. In a scratch Icarus testbench each
 of the 26 unused codes was written into the state register while the
-sequencer sat in RUN with READY up and its core clock stopped. With the RUN bit alone 15 of them
-were still held ten cycles later; with the full code every one had reached a
-used state. Against the RTL of 7152c94, the new RTL and its gate netlist
+sequencer sat in RUN with READY up and its core clock stopped. With the RUN
+bit alone 15 of them were still held ten cycles later; with the full code
+every one had reached a used state. Against the RTL of 7152c94, the new RTL and its gate netlist
 gave the same outputs at each of 6.0 million checks over 400,000 random
 events, with every input edge kept at least 0.1 ns from a clock edge.
 
 The same run, and the run of 658465f with xmu = 0.3, also lost the EN
 synchroniser's state at the clock edge at 5.35 us, the first edge after
 SETTLE. A scratch copy of that deck with the 704-transistor sequencer, run
-to 7 us with every sequencer net saved, went from SETTLE to RUN at that edge
+to 7 us with the sequencer's nets saved, went from SETTLE to RUN at that edge
 with both synchroniser flops high and no other change, so the event did not
 repeat once the netlist had changed.
 
@@ -665,15 +665,14 @@ stayed within 0.6 mV. The trip is the comparator's positive feedback
 resolving in much less than a nanosecond. The trapezoidal rule with a step
 many times that time constant can resolve a regenerative node either way,
 and the Newton solution of that step landed with the latches inverted; this
-reading was not tested further. The same deck was run to
-31 us with only the largest step changed (scratch copies, seven runs
-sharing the cores):
+reading was not tested further. The same deck was run to 31 us with only
+the largest step changed (scratch copies, seven runs sharing the cores):
 
 .. list-table::
    :header-rows: 1
 
    * - Rail at ss_cold, to 31 us
-     - 5 ns (as signed off)
+     - 5 ns (deck of 807ac69)
      - 2 ns
      - 1 ns
    * - Sequencer state
@@ -703,7 +702,7 @@ sharing the cores):
 
 The Gear rule (method = gear), which damps stiff modes, had not reached
 31 us on the same deck after 37 minutes, against 24 minutes for the
-signed-off setting, so it would not fit the sign-off's time and was
+5 ns setting, so it would not fit the sign-off's time and was
 stopped there.
 
 The rail deck was then held to 2 ns, as the re-enable and reset decks have
@@ -717,8 +716,8 @@ on one run: the rail at ff_hot lost the sequencer's state at 35.528 us, in a
 met their rows, the rail at ss_cold and the 30 uA run among them. The 2 ns
 step therefore moves the fault rather than removing it. It is kept, at 9%
 more CPU, because it removed the one event that repeats bit for bit.
-Against the 5 ns runs of 6521bc3, which also had the 695-transistor
-sequencer, the means at tt and ss_cold moved by 0.02% or less, the ripples
+Against the 5 ns runs of 6521bc3, whose sequencer was still the
+695-transistor one, the means at tt and ss_cold moved by 0.02% or less, the ripples
 by up to 3.6%, and the settling time at ff_hot from 3.906 to 3.557 us. This
 is the fourth recorded attempt, and sequencer_flips stays on
 signoff/pending. Each run of that sign-off took the wall time below, one

@@ -168,8 +168,8 @@ The table below gives the findings R3.1 to R3.10 in the same form.
        jumped to their other state within one step (design notes 6.3 and
        6.4): the trapezoidal rule rang undamped on the sequencer's logic
        nodes. The three decks that hold the sequencer damp it with
-       xmu = 0.45 and hold the step to 2 ns (6.7). Stronger damping (xmu = 0.3) lost the state more often and
-       was taken back (6.6).
+       xmu = 0.45 and hold the step to 2 ns (6.7). Stronger damping
+       (xmu = 0.3) lost the state more often and was taken back (6.6).
      - Rail rows at every corner and the three mismatch rows, 6521bc3: every binding row met at tt, ss_cold and ff_hot; over the four samples mean VOUT 5.959 to 6.012 V, ripple 72.4 mV or less and stress 4.25 V or less, met. One stretch run (pdis = 1, ff_hot) lost the sequencer's state, and with xmu = 0.3 (658465f) six long runs did, one of them a mismatch sample. With the 704-transistor sequencer (clock stop on the full RUN code, design note 4.5) two rail runs of 807ac69 lost it with a 5 ns step, and with a 2 ns step the rail at ff_hot of 6cb3d30 did, failing vout_mean and ripple (5.697 V, 3810 mV); every other row of that run was met, the mismatch rows among them: open as sequencer_flips (design note 6.7).
    * - R3.2
      - The pump gave 20.4 uA at 6.0 V at ss_cold with VOUT forced, because a
