@@ -59,8 +59,10 @@ cwg2     gp2      0    100f
 
 .control
 set num_threads=1
-save ph1 ph2 gp1 gp2 pclk pump on vdd_src i(vdd) i(vidd) xdut.rtimer
+* every node, for the junction and rail check after the run
+save all
 run
+write clkgen.raw
 
 let lo  = 0.1*v(vdd_src)[0]
 let hi  = 0.9*v(vdd_src)[0]

@@ -74,10 +74,11 @@ vclock     clock 0 0
 set num_threads=1
 
 * Trip sweep and ramp
-save v(vdd) v(inp) v(tap) v(out) i(vsupply) i(vsweep)
+save all
 save @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 tran 2n 60u
+write comparator_trips.raw
 
 * Trip points, taken where OUT crosses half the supply
 meas tran supply_level avg v(vdd) from=6u to=8u
@@ -130,8 +131,8 @@ alterparam trip_up = $&up_level
 alterparam trip_down = $&down_level
 alterparam step_on = 1
 reset
-save v(tap) v(out)
 tran 0.2n 6.2u
+write comparator_steps.raw
 
 * Delays from the midpoint of each applied step
 meas tran t_stop  when v(out)=$half_level fall=1 td=4.4u

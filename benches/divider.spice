@@ -25,6 +25,7 @@ xcmp vdd vss vref tap en pump nb_comparator
 .control
 set num_threads=1
 run
+write divider.raw
 
 * Ratio at 6.0 V
 meas tran vtap avg v(tap) from=0.8u to=1u

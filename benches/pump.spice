@@ -69,11 +69,12 @@ iramp    0        vout pwl(0 0 22.80u 0 24.80u 300u)
 
 .control
 set num_threads=1
-save vout vdd force i(vmeter) ph1 ph2 xp.v1 xp.v2 xp.v3
-+    xp.x1.a xp.x1.b xp.x2.a xp.x2.b xp.x3.a xp.x3.b xp.x4.a xp.x4.b
+* every node, for the junction and rail check after the run
+save all
 
 * --------------------------------------------------------------- run
 tran 0.5n 24.9u
+write pump.raw
 
 * --------------------------------------------------------------- load line
 * Each level is printed in uA as iout_<level>_ua, pump current into VOUT.

@@ -1,11 +1,11 @@
 * reenable: nest-boost start in the reset tail and restart at the minimum off time
 * ---------------------------------------------------------------------------
-* reenable.spice: whole-rail re-enable testbench, transistors and std cells
+* reenable.spice: whole-rail re-enable testbench, co-simulated sequencer
 * ---------------------------------------------------------------------------
 .param iload=10u ten=1u thold=1u toff=0.5u
 
 .include $ROOT/spice/nest_boost.spice
-.include $ROOT/build/seq/nb_seq.spice
+.include $ROOT/spice/nb_seq_cosim.spice
 
 * --------------------------------------------------------------- supplies
 vsupply  vdd_src   0         {vdd}
@@ -46,15 +46,8 @@ bload    vout      0         i = {iload} * v(en_src) / {vdd}
 * --------------------------------------------------------------- rail
 xnb      vdd vss clk rst_n en vref pdis vout ready nest_boost
 
-* xmu = 0.45 damps the trapezoidal rule. At the plain 0.5 every logic node of
-* the transistor sequencer rang from step to step by about 40 uV, never
-* decaying, and a flop now and then jumped to its other state within one
-* step, with its clock stopped and its input steady (design note 6.4).
-* With xmu = 0.3 the sequencer's state was lost more often, not less
-* (design note 6.6).
-.options klu xmu=0.45
-* The maximum step is 2 ns, as in the reset testbench, where the default
-* 10 ns let the transistor sequencer's flops lose their state at clock edges.
+.options klu
+* The maximum step is 2 ns, as in the rail and reset testbenches.
 .tran 10n 24u 0 2n
 
 * --------------------------------------------------------------- saves
@@ -63,6 +56,8 @@ xnb      vdd vss clk rst_n en vref pdis vout ready nest_boost
 
 .control
 set num_threads=1
+* Any XSPICE device would lower trtol to 1 for the whole circuit.
+set xtrtol=7
 run
 write reenable.raw
 

@@ -1,11 +1,11 @@
 * reset: nest-boost reset asserted while regulating
 * ---------------------------------------------------------------------------
-* reset.spice: whole-rail reset testbench, transistors and std cells
+* reset.spice: whole-rail reset testbench, co-simulated sequencer
 * ---------------------------------------------------------------------------
 .param iload=10u ten=1u trst=12u
 
 .include $ROOT/spice/nest_boost.spice
-.include $ROOT/build/seq/nb_seq.spice
+.include $ROOT/spice/nb_seq_cosim.spice
 
 * --------------------------------------------------------------- supplies
 vsupply  vdd_src   0         {vdd}
@@ -40,16 +40,8 @@ vmark    mark_rst  0         {trst}
 * --------------------------------------------------------------- rail
 xnb      vdd vss clk rst_n en vref pdis vout ready nest_boost
 
-* xmu = 0.45 damps the trapezoidal rule. At the plain 0.5 every logic node of
-* the transistor sequencer rang from step to step by about 40 uV, never
-* decaying, and a flop now and then jumped to its other state within one
-* step, with its clock stopped and its input steady (design note 6.4).
-* With xmu = 0.3 the sequencer's state was lost more often, not less
-* (design note 6.6).
-.options klu xmu=0.45
-* The maximum step is 2 ns. With the default 10 ns the transistor
-* sequencer's tail counter lost its count at clock edges after a reset
-* (tt), so DIV_EN never fell.
+.options klu
+* The maximum step is 2 ns, as in the rail and re-enable testbenches.
 .tran 10n {trst+7u} 0 2n
 
 * --------------------------------------------------------------- saves
@@ -58,6 +50,8 @@ xnb      vdd vss clk rst_n en vref pdis vout ready nest_boost
 
 .control
 set num_threads=1
+* Any XSPICE device would lower trtol to 1 for the whole circuit.
+set xtrtol=7
 run
 write reset.raw
 
@@ -96,6 +90,16 @@ if ok
   echo "div_open_excess_v = $&excess"
 else
   echo "error: DIV_EN did not fall after the reset"
+end
+
+* --------------------------------------------------------------- PUMP in standby
+* From 0.5 us after the divider opens to the end of the run
+if ok
+  let t_sb_start = t_open + 0.5u
+  let pump_low   = v(xnb.pump) lt half
+  let pump_rail_wave = pump_low*v(xnb.pump) + (1 - pump_low)*(v(vdd) - v(xnb.pump))
+  meas tran pump_rail max pump_rail_wave from=$&t_sb_start
+  echo "pump_standby_rail_v = $&pump_rail"
 end
 .endc
 .end

@@ -65,9 +65,8 @@ xs       tin tout ph2 ph1 gp2 gp1 tcas vss topen vss nb_stage
 
 .control
 set num_threads=1
-save vout vdd xp.v1 xp.v2 xp.v3 xp.x1.a xp.x1.b xp.x2.a xp.x2.b xp.x3.a xp.x3.b
-+    xp.x4.a xp.x4.b
-+    tout xs.a xs.b @m.xs.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
+* every node, for the junction and rail check after the run
+save all @m.xs.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
 +    @m.xs.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
 
 * --------------------------------------------------------------- two exits
@@ -79,6 +78,7 @@ foreach run 0 1
     reset
   end
   tran 0.5n 9.15u
+  write stage{$run}.raw
   foreach name vexit da1 db1 do1 da2 db2 do2 da3 db3 do3 da4 db4 do4
     let $name = -999
   end

@@ -235,4 +235,147 @@ test saves-1 {save list names every terminal net} -body {
 .save v(n2)}}
 
 
+# ---------------------------------------------------------------------------
+# Windows and device sets
+# ---------------------------------------------------------------------------
+
+proc figure {deck raw figures args} {
+    set netlist [stress::read_netlist $deck [file dirname $deck]]
+    return [stress::figures $netlist $raw $figures {*}$args]
+}
+
+proc worst_of {results name} {
+    lindex [dict get $results $name] 0
+}
+
+test window-1 {a window with no points fails} -body {
+    figure [file join $cases single.spice] [file join $scratch ramp.raw] {{late stress 2e-6 3e-6 *}}
+} -returnCodes error -match glob -result {figure late: no point of * lies in its window}
+
+test window-2 {a window cuts the ramp at its end} -body {
+    set results [figure [file join $cases single.spice] [file join $scratch ramp.raw] \
+        {{early stress - 0.5e-6 *} {middle stress 0.5e-6 0.7e-6 *}}]
+    list [format %.3f [lindex [worst_of $results early] 0]] \
+        [format %.3f [lindex [worst_of $results middle] 0]] \
+        [format %.2g [lindex [worst_of $results middle] 2]]
+} -result {1.500 2.100 7e-07}
+
+test window-3 {a window that ends before it starts fails} -body {
+    figure [file join $cases single.spice] [file join $scratch ramp.raw] {{backwards stress 0.7e-6 0.5e-6 *}}
+} -returnCodes error -match glob -result {figure backwards has no valid window*}
+
+# nd ng ns nb pd pg ps pb gd gg c1 c0 vhi vlo
+set junction_nets {nd ng ns nb pd pg ps pb gd gg c1 c0 vhi vlo}
+proc junction_raw {name values} {
+    write_raw [file join $::scratch $name] $::junction_nets [waveform $::junction_nets $values]
+}
+junction_raw quiet.raw {1.0 0.0 0.2 0.6 1.5 0.0 1.2 1.0 0.5 0.0 6.0 1.0 1.8 0.0}
+
+test set-1 {a net pattern keeps the chain device alone} -body {
+    set results [figure [file join $cases junctions.spice] [file join $scratch quiet.raw] \
+        {{chain stress - - c*}}]
+    list [llength [dict get $results chain]] [lrange [worst_of $results chain] 0 1]
+} -result {1 {5.0 x1.xm5}}
+
+test set-2 {a pattern that selects no device fails} -body {
+    figure [file join $cases junctions.spice] [file join $scratch quiet.raw] {{none stress - - n*}}
+} -returnCodes error -result {figure none selects no device}
+
+test set-3 {instance paths narrow every figure} -body {
+    set results [figure [file join $cases junctions.spice] [file join $scratch quiet.raw] \
+        {{bias forward - - *}} {x*} {vhi vlo}]
+    set inner [figure [file join $cases junctions.spice] [file join $scratch quiet.raw] \
+        {{bias forward - - *}} {x1.*} {vhi vlo}]
+    list [llength [dict get $results bias]] [lmap row [dict get $inner bias] { lindex $row 1 }]
+} -result {4 x1.xm5}
+
+# ---------------------------------------------------------------------------
+# Junctions and rails
+# ---------------------------------------------------------------------------
+
+# NMOS bulk 0.4 V above its source, PMOS drain 0.5 V above its well
+test forward-1 {worst junction, harder one second} -body {
+    set results [figure [file join $cases junctions.spice] [file join $scratch quiet.raw] \
+        {{bias forward - - *}} {*} {vhi vlo}]
+    lmap row [lrange [dict get $results bias] 0 1] {
+        list [format %.3f [lindex $row 0]] [lindex $row 1] [lindex $row 3]
+    }
+} -result {{0.500 xp {d b}} {0.400 xn {b s}}}
+
+test forward-2 {worst junction, harder one first} -body {
+    junction_raw nmos_worse.raw {1.0 0.0 0.2 0.9 1.5 0.0 1.2 1.0 0.5 0.0 6.0 1.0 1.8 0.0}
+    set results [figure [file join $cases junctions.spice] [file join $scratch nmos_worse.raw] \
+        {{bias forward - - *}} {*} {vhi vlo}]
+    lmap row [lrange [dict get $results bias] 0 1] {
+        list [format %.3f [lindex $row 0]] [lindex $row 1] [lindex $row 3]
+    }
+} -result {{0.700 xn {b s}} {0.500 xp {d b}}}
+
+test forward-3 {an n-well below the substrate} -body {
+    junction_raw well.raw {1.0 0.0 0.2 0.2 -0.5 0.0 -0.5 -0.35 0.5 0.0 6.0 1.0 1.8 0.0}
+    set results [figure [file join $cases junctions.spice] [file join $scratch well.raw] \
+        {{bias forward - - *}} {xp} {vhi vlo}]
+    set row [worst_of $results bias]
+    list [format %.3f [lindex $row 0]] [lindex $row 3]
+} -result {0.350 {substrate b}}
+
+test forward-4 {a grounded bulk above its drain} -body {
+    junction_raw grounded.raw {1.0 0.0 0.2 0.2 1.5 0.0 1.2 1.5 -0.25 0.0 6.0 1.0 1.8 0.0}
+    set results [figure [file join $cases junctions.spice] [file join $scratch grounded.raw] \
+        {{bias forward - - *}} {xg} {vhi vlo}]
+    set row [worst_of $results bias]
+    list [format %.3f [lindex $row 0]] [lindex $row 3]
+} -result {0.250 {b d}}
+
+test forward-5 {reverse-biased junctions read negative} -body {
+    junction_raw reverse.raw {1.0 0.0 0.2 -0.8 1.5 0.0 1.2 2.0 0.5 0.0 6.0 1.0 1.8 0.0}
+    set results [figure [file join $cases junctions.spice] [file join $scratch reverse.raw] \
+        {{bias forward - - *}} {xn xp} {vhi vlo}]
+    lmap row [dict get $results bias] { format %.3f [lindex $row 0] }
+} -result {-0.500 -1.000}
+
+test forward-6 {junctions need the rails} -body {
+    figure [file join $cases junctions.spice] [file join $scratch quiet.raw] {{bias forward - - *}}
+} -returnCodes error -result {figure bias needs the rails}
+
+# gate 0.5 V above the high rail, source 0.2 V below the low one
+test excursion-1 {worst terminal beyond its rails, both orders} -body {
+    junction_raw above.raw {1.0 2.3 0.2 0.2 1.5 0.0 -0.2 1.8 0.5 0.0 6.0 1.0 1.8 0.0}
+    junction_raw below.raw {1.0 1.9 0.2 0.2 1.5 0.0 -0.6 1.8 0.5 0.0 6.0 1.0 1.8 0.0}
+    set first [figure [file join $cases junctions.spice] [file join $scratch above.raw] \
+        {{beyond excursion - - *}} {*} {vhi vlo}]
+    set second [figure [file join $cases junctions.spice] [file join $scratch below.raw] \
+        {{beyond excursion - - *}} {*} {vhi vlo}]
+    lmap results [list $first $second] {
+        set row [worst_of $results beyond]
+        list [format %.3f [lindex $row 0]] [lindex $row 1] [lindex $row 3]
+    }
+} -result {{0.500 xn {g above}} {0.600 xp {s below}}}
+
+test excursion-2 {5 V devices are not held to the 1.8 V rails} -body {
+    set results [figure [file join $cases junctions.spice] [file join $scratch quiet.raw] \
+        {{beyond excursion - - *}} {*} {vhi vlo}]
+    list [llength [dict get $results beyond]] [format %.3f [lindex [worst_of $results beyond] 0]]
+} -result {3 0.000}
+
+test excursion-3 {a moving rail is followed point by point} -body {
+    set nets {nd ng ns nb pd pg ps pb gd gg c1 c0 vhi vlo}
+    write_raw [file join $scratch sagging.raw] $nets [waveform $nets \
+        {1.0 1.8 0.0 0.0 1.8 0.0 1.8 1.8 0.5 0.0 6.0 1.0 {1.8 - 0.3 * $t / 1e-6} 0.0}]
+    set row [worst_of [figure [file join $cases junctions.spice] [file join $scratch sagging.raw] \
+        {{beyond excursion - - *}} {*} {vhi vlo}] beyond]
+    list [format %.3f [lindex $row 0]] [format %.2g [lindex $row 2]]
+} -result {0.300 1e-06}
+
+test rating-1 {a MOS of no known rating fails} -body {
+    figure [file join $cases unknown_rating.spice] [file join $scratch quiet.raw] {{s stress - - *}}
+} -returnCodes error -result {device master sky130_fd_pr__nfet_20v0 has no known voltage rating}
+
+test command-1 {the command prints each figure with its device} -body {
+    lassign [run_script -rails vhi vlo -ip x* -figure bias_v forward - - * \
+        -figure beyond_v excursion 0 1e-6 * [file join $cases junctions.spice] \
+        [file join $scratch quiet.raw]] code output
+    list $code {*}[split $output "\n"]
+} -result {0 {bias_v = 0.5000} {bias_v set by xp junction d-b at 0.0000 us, 4 devices read} {beyond_v = 0.0000} {beyond_v set by xn g below its rail at 0.0000 us, 3 devices read}}
+
 cleanupTests

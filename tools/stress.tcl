@@ -1,15 +1,38 @@
 #!/usr/bin/env tclsh
 # ---------------------------------------------------------------------------
-# stress.tcl: worst terminal voltage across any 5 V device
+# stress.tcl: device stress, junction bias and rail excursion
 # ---------------------------------------------------------------------------
 #
-# tclsh tools/stress.tcl ?-netlist FILE ...? ?-root DIR? DECK RAW
-# tclsh tools/stress.tcl -saves ?-netlist FILE ...? ?-root DIR? DECK
+# tclsh tools/stress.tcl ?OPTIONS? DECK RAW
+# tclsh tools/stress.tcl -saves ?OPTIONS? DECK
+#
+#   -netlist FILE                  more netlists to read ahead of the deck
+#   -root DIR                      what $ROOT stands for in the deck
+#   -rails HIGH LOW                supply nets of the 1.8 V devices
+#   -ip GLOB                       instance paths of the devices read
+#   -figure NAME KIND FROM TO NETS
+#                                  KIND is stress, forward or excursion;
+#                                  FROM and TO in seconds, - for either end
+#                                  of the run; NETS keeps the devices with
+#                                  a terminal on a matching net (* for all)
 
 namespace eval stress {
-    variable device_pattern {^sky130_fd_pr__[np]fet_g5v0d10v5$}
+    variable mos_pattern    {^sky130_fd_pr__([np])fet_(.+)$}
     variable terminal_names {d g s b}
     variable chunk_points   2048
+}
+
+# Polarity and rating of a kit MOS master, or nothing for another device.
+proc stress::mos_class {master} {
+    variable mos_pattern
+    if {![regexp $mos_pattern $master -> polarity flavour]} {
+        return {}
+    }
+    switch -regexp -- $flavour {
+        {^g5v0d10v5$}        { return [list $polarity 5v0] }
+        {^01v8(_lvt|_hvt)?$} { return [list $polarity 1v8] }
+    }
+    error "device master $master has no known voltage rating"
 }
 
 # ---------------------------------------------------------------------------
@@ -164,17 +187,15 @@ proc stress::split_instance {words} {
     return [list $nodes $master]
 }
 
-# Flatten to a list of devices, each {path master d g s b}, with nets
+# Flatten to a list of MOS devices, each {path master d g s b}, with nets
 # named as ngspice names them (x1.x2.net).
 proc stress::devices {netlist} {
-    variable device_pattern
     set found {}
     stress::walk $netlist [dict get $netlist top] "" {} found 0
     return $found
 }
 
 proc stress::walk {netlist cards prefix map found_name depth} {
-    variable device_pattern
     upvar $found_name found
     if {$depth > 50} {
         error "subckt nesting deeper than 50 levels at $prefix"
@@ -197,7 +218,7 @@ proc stress::walk {netlist cards prefix map found_name depth} {
             }
         }
 
-        if {[regexp $device_pattern $master]} {
+        if {[llength [stress::mos_class $master]] > 0} {
             if {[llength $nets] != 4} {
                 error "device $prefix$name has [llength $nets] terminals, not 4"
             }
@@ -357,11 +378,15 @@ proc stress::skip_data {channel path header} {
 }
 
 # ---------------------------------------------------------------------------
-# Stress
+# Figures
 # ---------------------------------------------------------------------------
+# stress     largest difference between any two terminals of a 5 V device
+# forward    largest forward bias of a MOS junction: source or drain to
+#            bulk, and an n-well (PMOS bulk) to the substrate at LOW
+# excursion  largest distance of a 1.8 V device terminal beyond HIGH or LOW
 
 # Column of a net in the raw file, or -1 for ground.
-proc stress::column {names net globals} {
+proc stress::column {names net} {
     if {$net in {0 gnd}} { return -1 }
     foreach candidate [list "v($net)" $net] {
         set index [lsearch -exact $names $candidate]
@@ -370,105 +395,234 @@ proc stress::column {names net globals} {
     error "net $net is not in the raw file"
 }
 
-# Record of a new worst point: {spread time {high_terminal low_terminal}}.
-proc stress::record {terminal_values time} {
-    variable terminal_names
-    set high [tcl::mathfunc::max {*}$terminal_values]
-    set low [tcl::mathfunc::min {*}$terminal_values]
-    return [list [expr {$high - $low}] $time [list \
-        [lindex $terminal_names [lsearch -exact -real $terminal_values $high]] \
-        [lindex $terminal_names [lsearch -exact -real $terminal_values $low]]]]
+# Devices of one figure, each {path polarity d g s b}.
+proc stress::select {devices kind ip nets} {
+    set chosen {}
+    foreach device $devices {
+        lassign [stress::mos_class [lindex $device 1]] polarity rating
+        switch -- $kind {
+            stress    { if {$rating ne "5v0"} { continue } }
+            excursion { if {$rating ne "1v8"} { continue } }
+            forward   {}
+            default   { error "unknown figure kind $kind" }
+        }
+        set path [lindex $device 0]
+        set inside 0
+        foreach pattern $ip {
+            if {[string match $pattern $path]} { set inside 1; break }
+        }
+        if {!$inside} { continue }
+        set on [expr {$nets eq "*"}]
+        foreach net [lrange $device 2 5] {
+            if {[string match $nets $net]} { set on 1 }
+        }
+        if {$on} {
+            lappend chosen [list $path $polarity {*}[lrange $device 2 5]]
+        }
+    }
+    return $chosen
 }
 
-# Worst stress of every device over one chunk of points. It runs in a proc
-# of its own, where Tcl compiles local variables into slots: in the chunk
-# loop's frame the same code took about two minutes for a rail run.
-proc stress::scan_chunk {values stride columns worst} {
-    set count [expr {[llength $values] / $stride}]
-    set device_index 0
-    foreach indices $columns {
-        set record [lindex $worst $device_index]
-        set best [lindex $record 0]
-        if {[llength $indices] == 4 && -1 ni $indices} {
-            # four terminals, none on ground: the spread from expr alone
-            lassign $indices d g s b
-            for {set base 0} {$base < $count * $stride} {incr base $stride} {
-                set vd [lindex $values [expr {$base + $d}]]
-                set vg [lindex $values [expr {$base + $g}]]
-                set vs [lindex $values [expr {$base + $s}]]
-                set vb [lindex $values [expr {$base + $b}]]
-                if {max($vd, $vg, $vs, $vb) - min($vd, $vg, $vs, $vb) > $best} {
-                    set record [stress::record [list $vd $vg $vs $vb] [lindex $values $base]]
-                    set best [lindex $record 0]
-                }
-            }
-        } else {
-            for {set base 0} {$base < $count * $stride} {incr base $stride} {
-                set terminal_values {}
-                foreach index $indices {
-                    if {$index < 0} {
-                        lappend terminal_values 0.0
-                    } else {
-                        lappend terminal_values [lindex $values [expr {$base + $index}]]
+# The ordered pairs of columns whose difference makes up one device's
+# value, each {high low label}, with -1 for ground. A device's value is the
+# largest of its pairs' differences, and the largest over time of a largest
+# is the largest of the pairs' largest over time, so each pair is scanned
+# once for all the devices that share it.
+proc stress::device_pairs {kind polarity columns rail_columns} {
+    variable terminal_names
+    lassign $columns vd vg vs vb
+    lassign $rail_columns high low
+    set pairs {}
+    switch -- $kind {
+        stress {
+            foreach first $columns first_name $terminal_names {
+                foreach second $columns second_name $terminal_names {
+                    if {$first_name ne $second_name} {
+                        lappend pairs [list $first $second [list $first_name $second_name]]
                     }
-                }
-                if {[tcl::mathfunc::max {*}$terminal_values] - [tcl::mathfunc::min {*}$terminal_values] > $best} {
-                    set record [stress::record $terminal_values [lindex $values $base]]
-                    set best [lindex $record 0]
                 }
             }
         }
-        lset worst $device_index $record
-        incr device_index
+        forward {
+            if {$polarity eq "n"} {
+                lappend pairs [list $vb $vs {b s}] [list $vb $vd {b d}]
+            } else {
+                lappend pairs [list $vs $vb {s b}] [list $vd $vb {d b}] [list $low $vb {substrate b}]
+            }
+        }
+        excursion {
+            foreach column $columns name $terminal_names {
+                lappend pairs [list $column $high [list $name above]] [list $low $column [list $name below]]
+            }
+        }
     }
-    return $worst
+    return $pairs
 }
 
-# Worst stress of every device: list of {stress device time pair}, worst first.
-proc stress::measure {netlist raw} {
-    variable terminal_names
+# A scan procedure compiled for one raw file's columns and every figure's
+# pairs. It walks a chunk with one foreach over all columns, so that each
+# pair costs one compiled subtraction a point; the interpreted loop over
+# devices that it replaced took more than two minutes for a rail run. The
+# state is a flat list: for each figure its point count and first time, then
+# the largest difference and its time for each of its pairs.
+proc stress::compile_scan {stride plans} {
+    set names {}
+    for {set index 0} {$index < $stride} {incr index} {
+        lappend names "c$index"
+    }
+    set state {}
+    set body {}
+    set slot 0
+    foreach plan $plans {
+        set count "s$slot"
+        set first "s[expr {$slot + 1}]"
+        lappend state $count $first
+        incr slot 2
+        set checks {}
+        foreach key [dict keys [dict get $plan pairs]] {
+            lassign $key high low
+            set best "s$slot"
+            set when "s[expr {$slot + 1}]"
+            lappend state $best $when
+            incr slot 2
+            if {$high == $low} {
+                lappend checks "if {\$$count == 1} { set $best 0.0; set $when \$c0 }"
+                continue
+            }
+            set terms [lmap column $key { expr {$column < 0 ? "0.0" : "\$c$column"} }]
+            lappend checks "if {[lindex $terms 0] - [lindex $terms 1] > \$$best} {" \
+                "set $best \[expr {[lindex $terms 0] - [lindex $terms 1]}\]; set $when \$c0 }"
+        }
+        lappend body "if {\$c0 >= [dict get $plan from] && \$c0 <= [dict get $plan to]} {" \
+            "if {\[incr $count\] == 1} { set $first \$c0 }" {*}$checks "}"
+    }
+    set text "lassign \$state [join $state { }]\n"
+    append text "foreach {[join $names { }]} \$values {\n[join $body \n]\n}\n"
+    append text "return \[list [join [lmap name $state { string cat \$ $name }] { }]\]"
+    proc ::stress::scan_chunk {values state} $text
+    return $state
+}
+
+# Every figure over one raw file. figures is a list of {name kind from to
+# nets}, ip the instance paths read and rails {high low} (needed by forward
+# and excursion). Returns name -> list of {value device time label}, worst
+# first, one for each device.
+proc stress::figures {netlist raw figures {ip {*}} {rails {}}} {
     set devices [stress::devices $netlist]
-    if {[llength $devices] == 0} {
-        error "the netlist holds no 5 V device"
+    set plans {}
+    foreach figure $figures {
+        lassign $figure name kind from to nets
+        if {$nets eq ""} { set nets "*" }
+        set chosen [stress::select $devices $kind $ip $nets]
+        if {[llength $chosen] == 0} {
+            if {$kind eq "stress" && $ip eq "*" && $nets eq "*"} {
+                error "the netlist holds no 5 V device"
+            }
+            error "figure $name selects no device"
+        }
+        if {$kind ne "stress" && [llength $rails] != 2} {
+            error "figure $name needs the rails"
+        }
+        set from [expr {$from eq "-" ? "-Inf" : $from}]
+        set to [expr {$to eq "-" ? "Inf" : $to}]
+        if {![string is double -strict $from] || ![string is double -strict $to] || $from > $to} {
+            error "figure $name has no valid window: [lindex $figure 2] to [lindex $figure 3]"
+        }
+        lappend plans [dict create name $name kind $kind from $from to $to devices $chosen]
     }
 
-    set columns {}
-    set worst {}
-    set path ""
-    set header {}
-    set values {}
-    set first 1
+    set first_chunk 1
     stress::each_chunk $raw header values {
-        if {$first} {
+        if {$first_chunk} {
+            set stride [dict get $header variables]
             set names [dict get $header names]
             if {[lindex $names 0] ne "time"} {
                 error "$raw does not start with time"
             }
-            foreach device $devices {
-                set indices {}
-                foreach net [lrange $device 2 5] {
-                    lappend indices [stress::column $names $net [dict get $netlist globals]]
+            set rail_columns [lmap net $rails { stress::column $names $net }]
+            if {[llength $rail_columns] == 0} { set rail_columns {-1 -1} }
+            set index 0
+            foreach plan $plans {
+                set pairs [dict create]
+                set references {}
+                foreach device [dict get $plan devices] {
+                    set columns [lmap net [lrange $device 2 5] { stress::column $names $net }]
+                    set mine {}
+                    foreach pair [stress::device_pairs [dict get $plan kind] [lindex $device 1] \
+                            $columns $rail_columns] {
+                        set key [lrange $pair 0 1]
+                        dict set pairs $key 1
+                        lappend mine [list $key [lindex $pair 2]]
+                    }
+                    lappend references $mine
                 }
-                lappend columns $indices
-                lappend worst [list -1.0 0.0 {}]
+                dict set plan pairs $pairs
+                dict set plan references $references
+                lset plans $index $plan
+                incr index
             }
-            set first 0
+            stress::compile_scan $stride $plans
+            set state {}
+            foreach plan $plans {
+                lappend state 0 0.0 {*}[lrepeat [dict size [dict get $plan pairs]] -Inf 0.0]
+            }
+            set first_chunk 0
         }
-        set worst [stress::scan_chunk $values [dict get $header variables] $columns $worst]
+        set state [stress::scan_chunk $values $state]
     }
 
-    set result {}
-    foreach device $devices record $worst {
-        lassign $record best best_time best_pair
-        lappend result [list $best [lindex $device 0] $best_time $best_pair]
+    # each device's worst pair
+    set index 0
+    set number 0
+    foreach plan $plans {
+        dict set plan points [lindex $state $index]
+        set found [dict create]
+        foreach key [dict keys [dict get $plan pairs]] {value time} \
+                [lrange $state [expr {$index + 2}] [expr {$index + 1 + 2 * [dict size [dict get $plan pairs]]}]] {
+            dict set found $key [list $value $time]
+        }
+        set worst {}
+        foreach mine [dict get $plan references] {
+            set record [list -Inf 0.0 {}]
+            foreach reference $mine {
+                lassign $reference key label
+                lassign [dict get $found $key] value time
+                if {$value > [lindex $record 0]} {
+                    set record [list $value $time $label]
+                }
+            }
+            lappend worst $record
+        }
+        dict set plan worst $worst
+        lset plans $number $plan
+        incr number
+        incr index [expr {2 + 2 * [dict size [dict get $plan pairs]]}]
     }
-    return [lsort -real -decreasing -index 0 $result]
+
+    set results {}
+    foreach plan $plans {
+        if {[dict get $plan points] == 0} {
+            error "figure [dict get $plan name]: no point of $raw lies in its window"
+        }
+        set rows {}
+        foreach device [dict get $plan devices] record [dict get $plan worst] {
+            lassign $record value time label
+            lappend rows [list $value [lindex $device 0] $time $label]
+        }
+        dict set results [dict get $plan name] [lsort -real -decreasing -index 0 $rows]
+    }
+    return $results
 }
 
-# Every net on a 5 V device terminal, for the deck's save list.
-proc stress::nets {netlist} {
+# Worst stress of every 5 V device over the whole run, worst first.
+proc stress::measure {netlist raw} {
+    return [dict get [stress::figures $netlist $raw {{stress_v stress - -}}] stress_v]
+}
+
+# Every net on a terminal of the devices read, for the deck's save list.
+proc stress::nets {netlist {ip {*}}} {
     set nets {}
-    foreach device [stress::devices $netlist] {
+    foreach device [stress::select [stress::devices $netlist] forward $ip *] {
         foreach net [lrange $device 2 5] {
             if {$net ni {0 gnd} && $net ni $nets} { lappend nets $net }
         }
@@ -484,6 +638,9 @@ proc stress::main {arguments} {
     set netlists {}
     set root [file dirname [file dirname [file normalize [info script]]]]
     set saves 0
+    set ip {}
+    set rails {}
+    set figures {}
     set rest {}
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
@@ -491,12 +648,23 @@ proc stress::main {arguments} {
             -netlist { set arguments [lassign $arguments file]; lappend netlists $file }
             -root    { set arguments [lassign $arguments root] }
             -saves   { set saves 1 }
+            -ip      { set arguments [lassign $arguments pattern]; lappend ip [string tolower $pattern] }
+            -rails   { set arguments [lassign $arguments high low]; set rails [string tolower [list $high $low]] }
+            -figure  {
+                if {[llength $arguments] < 5} {
+                    error "-figure takes NAME KIND FROM TO NETS"
+                }
+                set arguments [lassign $arguments name kind from to nets]
+                lappend figures [list $name $kind $from $to [string tolower $nets]]
+            }
             default  { lappend rest $word }
         }
     }
     if {(!$saves && [llength $rest] != 2) || ($saves && [llength $rest] != 1)} {
-        error "usage: stress.tcl ?-saves? ?-netlist FILE ...? ?-root DIR? DECK ?RAW?"
+        error "usage: stress.tcl ?-saves? ?-netlist FILE ...? ?-root DIR? ?-rails HIGH LOW? ?-ip GLOB ...? ?-figure NAME KIND FROM TO NETS ...? DECK ?RAW?"
     }
+    if {[llength $ip] == 0} { set ip {*} }
+    if {[llength $figures] == 0} { set figures {{stress_v stress - - *}} }
 
     set netlist ""
     foreach file $netlists {
@@ -505,17 +673,26 @@ proc stress::main {arguments} {
     set netlist [stress::read_netlist [lindex $rest 0] $root $netlist]
 
     if {$saves} {
-        foreach net [stress::nets $netlist] {
+        foreach net [stress::nets $netlist $ip] {
             puts ".save v($net)"
         }
         return
     }
 
-    set result [stress::measure $netlist [lindex $rest 1]]
-    lassign [lindex $result 0] best device best_time pair
-    puts [format "stress_v = %.4f" $best]
-    puts [format "stress set by %s across %s-%s at %.4f us, %d devices read" \
-        $device {*}$pair [expr {$best_time * 1e6}] [llength $result]]
+    set results [stress::figures $netlist [lindex $rest 1] $figures $ip $rails]
+    foreach figure $figures {
+        set name [lindex $figure 0]
+        set rows [dict get $results $name]
+        lassign [lindex $rows 0] best device best_time label
+        puts [format "%s = %.4f" $name $best]
+        switch -- [lindex $figure 1] {
+            stress    { set where "across [join $label -]" }
+            forward   { set where "junction [join $label -]" }
+            excursion { set where "[lindex $label 0] [lindex $label 1] its rail" }
+        }
+        puts [format "%s set by %s %s at %.4f us, %d devices read" \
+            $name $device $where [expr {$best_time * 1e6}] [llength $rows]]
+    }
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
