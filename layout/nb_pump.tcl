@@ -19,7 +19,7 @@ set sizes {
        MSO      6     0.5  1
        MSN      1     0.5  1
        MPA      0.42  1    1
-       MPB      0.42  8    1
+       MPB      0.42  4    1
        MKA      2     0.5  1
        MCG      4     2    1
        MCH      4     2    1
@@ -47,7 +47,8 @@ set caps {
        CA       35    35
        CP       16    16
        CN       9     9
-       CK       4     4
+       CK       3.5   3.5
+       COK      4     4
        CD       10    10
 }
 
@@ -547,8 +548,8 @@ proc draw_switch {top} {
 
     foreach net {VDD VSS close_o open_o v2} x {2.0 3.2 4.4 5.6 6.8} { set riser($net) $x }
     foreach net {go VOUT gob} x {9.0 10.2 12.0} { set riser($net) $x }
-    lassign $capsize(CK) w l
-    set kick [mim COK CK [expr {$riser(gob) + 0.73}] [expr {2.0 + ($l + 0.4) / 2.0}]]
+    lassign $capsize(COK) w l
+    set kick [mim COK COK [expr {$riser(gob) + 0.73}] [expr {2.0 + ($l + 0.4) / 2.0}]]
     set captop [expr {2.4 + $l}]
     set axis 50.0
 

@@ -303,7 +303,7 @@ C {devices/lab_pin.sym} 360 -60 0 1 {name=l55 sig_type=std_logic lab=w}
 C {devices/lab_pin.sym} 320 -60 0 0 {name=l56 sig_type=std_logic lab=gb}
 T {lifts G to W in a few ns at start-up} 400 -48 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 -60 0 0 {name=MPB
-L=8
+L=4
 W=0.42
 nf=1
 mult=1
@@ -320,11 +320,11 @@ C {devices/lab_pin.sym} 660 -90 0 1 {name=l57 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 660 -30 0 1 {name=l58 sig_type=std_logic lab=w}
 C {devices/lab_pin.sym} 660 -60 0 1 {name=l59 sig_type=std_logic lab=w}
 C {devices/lab_pin.sym} 620 -60 0 0 {name=l60 sig_type=std_logic lab=g}
-T {tracks W down in the exit, weaker than MNEB} 700 -48 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 940 -60 0 0 {name=CK model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+T {L = 4 keeps GB within 0.2 V of W as W collapses in the exit, still weaker than MNEB} 700 -48 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 -60 0 0 {name=CK model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 940 -90 0 1 {name=l61 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 940 -30 0 1 {name=l62 sig_type=std_logic lab=CLOSE}
-T {CLOSE edge moves GB by about 1.2 V} 1000 -48 0 0 0.15 0.15 {}
+T {CLOSE edge moves GB by 0.85 V at ss_cold, still enough to turn MPA off, and by 1.2 V at ff_hot} 1000 -48 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 340 100 0 0 {name=MCG1
 L=2
 W=4
