@@ -312,7 +312,7 @@ C {devices/lab_pin.sym} 780 -280 0 0 {name=l71 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 820 -280 0 0 {name=l72 sig_type=std_logic lab=VSS}
 T {clamps nbias in standby, minimum size} 890 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -1000 0 0 {name=M11
-L=9
+L=8
 W=0.42
 nf=1
 mult=1
@@ -329,7 +329,7 @@ C {devices/lab_pin.sym} 1520 -1030 0 0 {name=l73 sig_type=std_logic lab=hyst}
 C {devices/lab_pin.sym} 1520 -970 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1480 -1000 0 0 {name=l75 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1520 -1000 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {0.1 uA, 5 mV hysteresis at tt} 1590 -1010 0 0 0.2 0.2 {}
+T {0.11 uA, L = 8 makes up the hysteresis M28 takes, 4.8 mV at tt} 1590 -1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -880 0 0 {name=M12
 L=0.15
 W=0.42
@@ -577,3 +577,60 @@ C {devices/lab_pin.sym} 2220 -370 0 0 {name=l126 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2180 -400 0 0 {name=l127 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 2220 -400 0 0 {name=l128 sig_type=std_logic lab=VSS}
 T {as M25, holds OUT low in standby} 2290 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -240 0 0 {name=M27
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 -270 0 0 {name=l129 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1520 -210 0 0 {name=l130 sig_type=std_logic lab=hyst}
+C {devices/lab_pin.sym} 1480 -240 0 0 {name=l131 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 1520 -240 0 0 {name=l132 sig_type=std_logic lab=VDD}
+T {as M16, holds hyst at VDD in standby} 1590 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -120 0 0 {name=M28
+L=2
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 -150 0 0 {name=l133 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 -90 0 0 {name=l134 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1480 -120 0 0 {name=l135 sig_type=std_logic lab=hyst}
+C {devices/lab_pin.sym} 1520 -120 0 0 {name=l136 sig_type=std_logic lab=VSS}
+T {about 15 fF, takes the channel charge M11 puts on hyst at enable} 1590 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -280 0 0 {name=M29
+L=2
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 -310 0 0 {name=l137 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2220 -250 0 0 {name=l138 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2180 -280 0 0 {name=l139 sig_type=std_logic lab=nor_mid}
+C {devices/lab_pin.sym} 2220 -280 0 0 {name=l140 sig_type=std_logic lab=VSS}
+T {as M28, takes the kick of M23 and M24 turning off together at disable} 2290 -290 0 0 0.2 0.2 {}
