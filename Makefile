@@ -100,8 +100,9 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# The README's results table, from the last whole sign-off run
+# The README's two results tables, from the last whole sign-off run
 results:
+	$(TCLSH) tools/results_table.tcl -exits $(CONFIG) $(BUILD)/signoff/nest_boost/spec/values.csv
 	$(TCLSH) tools/results_table.tcl $(CONFIG) $(BUILD)/signoff/nest_boost/spec/values.csv
 
 test: all test-stress

@@ -40,8 +40,10 @@ vmark_load mark_load 0       {iload}
 xnb      vdd vss clk rst_n en vref pdis vout ready nest_boost
 
 * EN rises at 5 us, once the exit that follows reset has ended in standby.
-* The step is held to 2 ns: with a free step the ripple read 6% high.
-.options klu
+* The step is held to 2 ns: with a free step the ripple read 6% high. The
+* Gear rule damps the ringing that threw a clock driver node past the rails
+* under the trapezoidal rule (design note 6.9).
+.options klu method=gear
 .tran 10n {ten+45u} 0 2n
 
 * --------------------------------------------------------------- saves

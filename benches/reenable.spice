@@ -46,7 +46,8 @@ bload    vout      0         i = {iload} * v(en_src) / {vdd}
 * --------------------------------------------------------------- rail
 xnb      vdd vss clk rst_n en vref pdis vout ready nest_boost
 
-.options klu
+* Gear rule, as in the rail testbench (design note 6.9)
+.options klu method=gear
 * The maximum step is 2 ns, as in the rail and reset testbenches.
 .tran 10n 24u 0 2n
 

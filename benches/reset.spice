@@ -40,7 +40,8 @@ vmark    mark_rst  0         {trst}
 * --------------------------------------------------------------- rail
 xnb      vdd vss clk rst_n en vref pdis vout ready nest_boost
 
-.options klu
+* Gear rule, as in the rail testbench (design note 6.9)
+.options klu method=gear
 * The maximum step is 2 ns, as in the rail and re-enable testbenches.
 .tran 10n {trst+7u} 0 2n
 

@@ -19,6 +19,18 @@ pair adds tens of femtofarads to the tap. The capacitor was resized with the
 comparator in place (divider bench, step_immediate_pct) to 6.4 x 6.4 um, which
 gives 101%.
 
+1.2 Switch charge below VSS
+---------------------------
+
+When DIV_EN fell, the channel charge of the 20/0.5 um switch went into the
+bottom of the string, which has only its own junction and wiring
+capacitance, and took it 0.31 V below VSS (divider bench at tt,
+forward_bias_v across the switch's drain junction). A 10 x 10 um MIM
+capacitor (C3) from that node to VSS takes the charge, and the dip is now
+41 mV (scratch copy of the same run). The node sits at VSS while the
+divider is on, so the capacitor moves neither the ratio nor the time
+constant.
+
 2 Clock driver
 ==============
 
@@ -65,6 +77,24 @@ at tt. The copy fell 0.4 ns after start1, far less than the 1.1 ns rise of
 GP1 into its 2.2 pF. A 0.42/3 um PMOS gave 0.13 ns. A 0.42/4 um PMOS with a
 0.42/1 um NMOS delays the fall by 2.3 ns at tt, and the lead is now 1.45 ns
 at tt, 2.57 ns at ss_cold and 0.85 ns at ff_hot.
+
+2.5 Feedback nodes driven past the rails
+---------------------------------------
+
+The L = 4 um feedback inverters of 2.1 coupled their own outputs through
+their gate-drain capacitance, so fb1 and fb2 swung to 2.55 V and -0.86 V
+every cycle at tt (2.70 V and -0.81 V at ff_hot), and the late copies of
+2.4 took s1x to 2.24 V and -0.65 V. Junctions of the block were
+forward-biased by up to 0.89 V (clock driver bench, every node saved in a
+scratch copy of the deck). Each delay is now a minimum inverter driving a
+res_high_po_0p35 into a 5 x 5 um MIM capacitor, 35 um of resistor for fb1
+and fb2 and 55 um for the late copies. fb1 follows PH1 by 1.7 ns falling and
+2.4 ns rising at tt. The same scan found the inner node of each phase-request
+NMOS stack below -0.3 V when PUMP fell with the clock NMOS off, so the clock
+NMOS of each stack is now 3 um wide over a 0.42 um run_d NMOS. Over the three
+corners every node of the block stays within 0.19 V of its rails in the
+clock driver bench, with nonoverlap_ns from 2.41 to 4.15 ns and gp_lead_ns
+from 1.80 to 2.24 ns.
 
 3 Comparator
 ============
@@ -179,6 +209,14 @@ to 7 us with the sequencer's nets saved, went from SETTLE to RUN at that edge
 with both synchroniser flops high and no other change, so the event did not
 repeat once the netlist had changed.
 
+4.6 Unknown outputs in Icarus
+-----------------------------
+
+Icarus 13 returned 1 from $isunknown on a concatenation of known wires, so
+a reset test that checks the outputs as one vector would fail a clean
+netlist. The sequencer's reset test checks each output on its own with
+=== 1'bx and === 1'bz.
+
 5 Pump core
 ===========
 
@@ -219,8 +257,9 @@ while the switch gate is low (standby and exit).
 With a long-L latch (two 0.42/20 PMOS in series) the switch gate stayed near
 0 V for 200 ns after PRE_N fell, every stage was shorted at the first clock
 edges and VOUT crawled. MPA (0.42/1) now lifts the gate to W within about
-10 ns, and CLOSE kicks GB up through a 4 x 4 um MIM so that MPA is off while
-the 2 uA ladder pulls the gate down in the exit.
+10 ns, and CLOSE kicks GB up through a 4 x 4 um MIM (3.5 x 3.5 um since
+5.13) so that MPA is off while the 2 uA ladder pulls the gate down in the
+exit.
 
 5.5 Ladder node floating up
 ---------------------------
@@ -338,6 +377,84 @@ to 6.2 V with A pushed below VDD. Each stage now has two more exit switches,
 MSNA and MSNB (1/0.5 um PMOS on W, gate on G), that tie NGA and NGB to VIN
 whenever the other switches close. The drawn core passes drc and lvs with
 them (`signoff run signoff/nb_pump.toml --only drc,lvs,pex`).
+
+5.13 Kick node above its n-well in the exit
+-------------------------------------------
+
+The switch latch node GB has no pull-down in regulation, so it stays where
+the MCH diodes and the last OPEN pulse left it. Scratch copies of the stage
+and pump benches with every node saved (build of 6c6ac59) showed GB rising
+above W in two ways. Once G had fallen, GB followed the collapsing W only
+through MPB, and the 0.42/8 device let it lag by up to 0.43 V (stage 4,
+stage bench at ff_hot). On the CLOSE edge itself, the pump bench at ff_hot
+took GB of stage 3 to 0.84 V above W at 19.108 us, because the forced step
+of VOUT from 6.5 to 6.0 V and the clock stop had lowered W by about 1.2 V
+while GB stayed put. MPB is now 0.42/4 and CK 3.5 x 3.5 um. The table below
+gives the largest GB - W of any stage (scratch copies of the `signoff sim`
+runs of this build).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case (V)
+     - 0.42/8, 4 um
+     - 0.42/4, 3.5 um
+   * - Collapse, stage bench, tt / ss_cold / ff_hot
+     - 0.32 / 0.22 / 0.43
+     - 0.13 / 0.09 / 0.19
+   * - Collapse, pump bench, tt / ff_hot
+     - 0.31 / 0.37
+     - 0.13 / 0.16
+   * - CLOSE edge, stage bench, ff_hot
+     - 0.28
+     - 0.19
+   * - CLOSE edge, pump bench, ff_hot
+     - 0.84
+     - 0.78
+
+The 0.85 V kick at ss_cold still turns MPA off, and every stage and pump row
+is met at the three corners. The pump bench at ff_hot is not cured. A kick
+small enough for it (2 x 2 um, 0.29 V above W) leaves MPA on at ss_cold
+until the output switch has pulled VOUT down, after 294 ns, so no capacitor
+size serves both benches. GB needs a pull-down that follows W in
+regulation, and gb_kick stays on signoff/pending.
+
+5.14 Bootstrapped nodes beyond their wells at every clock edge
+--------------------------------------------------------------
+
+The junction scan that every bench now prints (forward_bias_v) reads about
+1.1 V in each bench that holds the pump core, at every corner: 1.09 to
+1.13 V in the pump bench, 1.05 to 1.13 V in the stage bench and 1.11 to
+1.16 V in the rail (`signoff sim` runs of this build). The forward bias is
+a clock-edge transient of the stage itself. A rising phase lifts A or B by
+nearly the full swing before its gate phase turns the pump PMOS and MWA or
+MWB on, so the node runs about 1 V above W for a few nanoseconds. A falling
+phase takes the node as far below VIN, the pair's p-well, before the
+boosted NMOS refills it, and the boosted gate nodes PGA, PGB, NGA and NGB
+are kicked past W in the same way through the devices that clamp them
+(MKA, MKB, MSNA, MSNB). Three attempts, each on scratch copies of the pump
+bench at tt with the stage edited in its netlist, are given below with the
+largest forward bias over the whole run and over the regulated part
+(8 to 20 us).
+
+1. The kick and latch of 5.13 (committed): 1.09 V, the same as before, set
+   by the pair's NMOS drain below VIN (MN2 of stage 1).
+2. Cross-coupled well devices beside MWA and MWB (a 6 um PMOS from A to W
+   with its gate on B, and its twin), so that W follows the rising node
+   during the phase edge: 1.13 V over the run and 0.99 V in regulation. A
+   above W is gone in regulation, and the NMOS drains below VIN and the
+   boosted gate nodes remain. With 12 um devices, 1.18 and 0.99 V.
+3. Attempt 2 with the pair's p-well moved off VIN onto a node held at the
+   lower of A and B by cross-coupled 6 um NMOS: 1.11 V over the run and
+   0.99 V in regulation, now set only by the boosted gate nodes above W
+   (MSNA, MSNB, MKA and MKB). The load line moved by less than 1%
+   (startup_us 4.86 against 4.83 us).
+
+Keeping every junction within 0.3 V needs each bootstrapped node clamped to
+a well that follows it, which is a new stage and a new layout. The rows
+stage_forward_bias, pump_forward_bias, rail_forward_bias,
+reenable_forward_bias and reset_forward_bias stay on signoff/pending with
+these figures.
 
 6 Rail testbench
 ================
@@ -748,6 +865,159 @@ run a core (run.sp written to run.log last written).
      - 39
      - 1 or less
 
+
+6.8 Lost sequencer states closed by co-simulation
+-------------------------------------------------
+
+Notes 6.3 to 6.7 tried a shorter step, two damping factors of the
+trapezoidal rule and a smaller sequencer, and each moved the lost states
+without removing them. The flops of the transistor sequencer took their
+opposite state in one time step, with no clock edge and no input moving,
+and the same deck lost its state at different times on different machines
+(35.53 us at ff_hot on one, none to 37 us on another). The cause is
+numerical: nodes of a few femtofarads whose charge lies far below chgtol,
+in a deck of 46 us with steps many times their time constants.
+
+The rail, re-enable and reset decks now run the sequencer's Yosys gate
+netlist on the kit's functional cell models in Icarus, through ngspice's
+d_cosim (spice/nb_seq_cosim.spice). The bridges switch at VDD/2, drive the
+corner's VDD with the edges that the kit cells give into the rail's loads
+(benches/logic.spice at tt), and load each input with the kit cells' pin
+capacitance. Each deck sets xtrtol = 7, because any XSPICE device lowers
+trtol to 1 for the whole circuit. The sequencer's transistors, extracted
+from the kit's layout, run alone in the logic deck, whose outputs are
+checked edge by edge against the RTL and whose current the rail bench adds
+to the analog current (rows logic_errors, logic_current and logic_standby).
+The table below compares the co-simulated rail, on the circuit of 6cb3d30
+with the plain trapezoidal rule and the 2 ns step (`signoff sim` of scratch
+builds of this work, before the clock driver of 2.5), with the transistor
+sequencer in the sign-off of 6cb3d30.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, transistor
+     - tt, co-simulated
+     - ss_cold, transistor
+     - ss_cold, co-simulated
+     - ff_hot, transistor
+     - ff_hot, co-simulated
+   * - Mean VOUT (V)
+     - 6.004
+     - 6.0041
+     - 5.997
+     - 5.9973
+     - 5.697 (state lost)
+     - 5.9937
+   * - Ripple (mV)
+     - 60.65
+     - 61.01
+     - 53.34
+     - 51.65
+     - 3810 (state lost)
+     - 84.34
+   * - Settling time (us)
+     - 5.014
+     - 5.061
+     - 7.865
+     - 7.867
+     - 3.557
+     - 3.559
+   * - Discharge time (us)
+     - 0.6777
+     - 0.6781
+     - 0.7383
+     - 0.7364
+     - 0.6505
+     - 0.6540
+   * - Stress (V)
+     - 4.239
+     - 4.241
+     - 4.406
+     - 4.408
+     - 4.296
+     - 4.324
+
+The co-simulated supply current is the analog part alone (94.7 uA at tt
+against 95.4 uA with the transistor sequencer), and the logic deck gives
+the sequencer's 1.2 uA beside it. At ff_hot the sign-off of 6521bc3, whose
+sequencer kept its state, read 5.993 V and 70.9 mV; the ripple over the
+window moves with where the largest bursts fall (6.4). No co-simulated
+whole-rail run of this work has lost a sequencer state, and the lost states
+are closed: the logic deck's error row and the rail's count of precharge
+commands while enabled (precharge_commands) guard what is left, the
+latches of the stages and the comparator, which stay transistors.
+
+6.9 Clock driver node thrown past the rails by the trapezoidal rule
+-------------------------------------------------------------------
+
+With the sequencer co-simulated and the plain trapezoidal rule, the rail
+at ff_hot read excursion_v = 3.88 V: in the one 1.06 ns step that followed
+the comparator's output falling, the inner node of a phase-request NMOS
+stack of nb_clkgen (g1_s1) went from 1.14 to 5.84 V, and the clock
+driver's nodes rang in sign from step to step afterwards, as the
+sequencer's had in 6.4. With the resized stacks of 2.5 the same deck read
+3.37 V at 15.0 us, a 1 ns step still read 2.23 V, and the clock driver
+bench with its 0.1 ns steps never showed it. The node had both of its
+NMOS off or weakly on, so nothing but a femtofarad of junction held it,
+and the rule's undamped mode, excited by the comparator's sub-nanosecond
+edge, put the Newton solution 4.7 V away.
+
+The three whole-rail decks now integrate with the Gear rule
+(method = gear), which damps that mode, and keep the 2 ns step. The table
+below compares the rules on the rail at tt with this clock driver
+(scratch copies of the rail deck of this build, one run a core with six
+or seven runs sharing the machine). The finer run is the trapezoidal rule
+with reltol = 1e-4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, tt
+     - Trapezoidal
+     - Gear
+     - Finer run
+   * - Mean VOUT (V)
+     - 6.00462
+     - 6.00475
+     - 6.00472
+   * - Ripple (mV)
+     - 61.45
+     - 62.16
+     - 62.06
+   * - Settling time (us)
+     - 5.0599
+     - 5.0147
+     - 5.0601
+   * - Discharge time (us)
+     - 0.6775
+     - 0.6780
+     - 0.6781
+   * - Analog supply current (uA)
+     - 95.96
+     - 91.76
+     - 94.48
+   * - Stress (V)
+     - 4.2382
+     - 4.2426
+     - 4.2431
+   * - Clock driver excursion (V)
+     - 3.00
+     - 0.20
+     - 0.21
+   * - CPU (s)
+     - 404
+     - 610
+     - 912
+
+The Gear rule gives the mean, ripple, discharge and stress within 0.2% of
+the finer run, reads the settling time 0.9% early and the supply current
+2.9% low, and costs half as much CPU again as the trapezoidal rule. The
+finer run is no option at eleven rail runs a sign-off. The rows that these
+figures bear on keep large margins (5.02 against 15 us, 92 against
+250 uA), and the settling and current figures of the README name this
+reading.
 
 7 Crossed corners
 =================

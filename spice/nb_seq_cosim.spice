@@ -27,12 +27,13 @@ aready  [ready_d]  [READY]  nb_seq_ready
 .model nb_seq_in    adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model nb_seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/nb_seq_gates.vvp"]
 
-* Output edges, 0 to 100%
-.model nb_seq_pclk   dac_bridge out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n
-.model nb_seq_pre_n  dac_bridge out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n
-.model nb_seq_pre_o  dac_bridge out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n
-.model nb_seq_div_en dac_bridge out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n
-.model nb_seq_cmp_en dac_bridge out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n
-.model nb_seq_ready  dac_bridge out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n
+* Output edges, 0 to 100%, from the kit cells' own 10 to 90% edges into the
+* rail's loads in the logic deck at tt (benches/logic.spice), over 0.8
+.model nb_seq_pclk   dac_bridge out_low=0 out_high={vdd} t_rise=0.27n t_fall=0.13n
+.model nb_seq_pre_n  dac_bridge out_low=0 out_high={vdd} t_rise=1.44n t_fall=0.58n
+.model nb_seq_pre_o  dac_bridge out_low=0 out_high={vdd} t_rise=1.61n t_fall=0.66n
+.model nb_seq_div_en dac_bridge out_low=0 out_high={vdd} t_rise=0.43n t_fall=0.19n
+.model nb_seq_cmp_en dac_bridge out_low=0 out_high={vdd} t_rise=0.53n t_fall=0.23n
+.model nb_seq_ready  dac_bridge out_low=0 out_high={vdd} t_rise=0.52n t_fall=0.23n
 
 .ends nb_seq

@@ -198,7 +198,7 @@ proc rail::main {} {
     # the sequencer's own transistors
     set deck [rail::compose [file join $root benches logic.spice] $folder logic]
     set logic [rail::simulate $deck $logic_figures]
-    rail::print $logic [dict keys $logic]
+    rail::print $logic [concat $logic_figures [lsearch -all -inline -regexp [dict keys $logic] {^edge_\w+_ns$}]]
 
     # the IP's totals
     set vdd $::env(SIGNOFF_VDD)
@@ -210,7 +210,9 @@ proc rail::main {} {
     puts [format "efficiency_pct = %.6g" [expr {100.0 * [dict get $analog power_out_uw] / $power_in}]]
 }
 
-if {[catch {rail::main} message]} {
-    puts stderr "rail_bench: $message"
-    exit 1
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {rail::main} message]} {
+        puts stderr "rail_bench: $message"
+        exit 1
+    }
 }

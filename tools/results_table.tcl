@@ -3,7 +3,7 @@
 # results_table.tcl: README results table from a sign-off run
 # ---------------------------------------------------------------------------
 #
-# tclsh tools/results_table.tcl CONFIG VALUES_CSV
+# tclsh tools/results_table.tcl ?-exits? CONFIG VALUES_CSV
 #
 # Prints a Markdown table with one line for each [[spec]] row of CONFIG and
 # the files it includes, in their order, with the bench that prints its
@@ -11,7 +11,8 @@
 # worst value of the row at that corner in VALUES_CSV (spec/values.csv of a
 # `signoff run`), mismatch samples folded into the typical corner's column.
 # A row or corner with no value prints "-"; a row with no value at all is
-# left out and named on stderr.
+# left out and named on stderr. With -exits it prints the two exits side by
+# side instead, one line a corner.
 
 package require csv
 package require fileutil
@@ -98,14 +99,61 @@ proc results::worst {entry numbers} {
     return [format %.4g $worst]
 }
 
+# The proposed exit against the conventional one (PDIS high), one line a
+# corner, each pair of columns from a row and its conventional twin.
+proc results::exits {config values} {
+    variable corners
+    set columns {
+        stress_exit          "Exit (V)"
+        stress_exit_chain    "Exit, stages alone (V)"
+        stress_standby       "Standby (V)"
+        standby_stage_excess "Stage excess in standby (mV)"
+    }
+    set entries [dict create]
+    foreach entry [rows $config] {
+        dict set entries [dict get $entry name] $entry
+    }
+    set header {}
+    foreach {name title} $columns {
+        lappend header "$title, proposed" "$title, PDIS high"
+    }
+    puts "| Corner | [join $header { | }] |"
+    puts "|--------|[string repeat {------|} [llength $header]]"
+    foreach corner $corners {
+        set cells {}
+        foreach {name title} $columns {
+            foreach row [list $name ${name}_conventional] {
+                if {![dict exists $values $row] || ![dict exists $entries $row]} {
+                    error "no value or no row for $row"
+                }
+                set numbers {}
+                foreach {where value} [dict get $values $row] {
+                    if {$where eq $corner} { lappend numbers $value }
+                }
+                lappend cells [expr {[llength $numbers] ? [worst [dict get $entries $row] $numbers] : "-"}]
+            }
+        }
+        puts "| $corner | [join $cells { | }] |"
+    }
+}
+
 proc results::main {arguments} {
     variable corners
+    set exits 0
+    if {[lindex $arguments 0] eq "-exits"} {
+        set exits 1
+        set arguments [lrange $arguments 1 end]
+    }
     if {[llength $arguments] != 2} {
-        puts stderr "usage: tclsh tools/results_table.tcl CONFIG VALUES_CSV"
+        puts stderr "usage: tclsh tools/results_table.tcl ?-exits? CONFIG VALUES_CSV"
         exit 2
     }
     lassign $arguments config path
     set values [values $path]
+    if {$exits} {
+        exits $config $values
+        return
+    }
     puts "| Row | Bench | Limit | [join $corners { | }] |"
     puts "|-----|-------|-------|[string repeat {------|} [llength $corners]]"
     foreach entry [rows $config] {

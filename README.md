@@ -142,7 +142,7 @@ the save lists).
 | `make rail`    | Runs the rail testbench at the typical corner and prints its figures |
 | `make layout`  | Draws the pump core with Magic into build/layout/nb_pump.gds |
 | `make test`    | Runs the stress routine's tests, prints signoff/pending and runs `signoff run` on every configuration |
-| `make results` | Prints the results table below from the last whole sign-off run |
+| `make results` | Prints the two results tables below from the last whole sign-off run |
 | `make crossed` | Runs each block testbench once at four crossed corners and writes doc/crossed_corners.txt (outside CI, about one hour of one core) |
 
 The project needs the machine's `signoff` command, which is its sign-off. Its
@@ -159,16 +159,18 @@ The sources are laid out as follows.
 |----------------------------|----------|
 | xschem/                    | Leaf schematics: nb_clkgen, nb_stage, nb_pump, nb_divider, nb_comparator |
 | spice/nest_boost.spice     | Top level above the leaves, with the estimated wire loads |
+| spice/nb_seq_cosim.spice   | Sequencer's gate netlist co-simulated in Icarus, for the whole-rail decks |
 | layout/nb_pump.tcl         | Magic script that draws the pump core from the kit's device generators |
-| rtl/                       | Sequencer RTL and its synthesis rules |
-| benches/                   | ngspice testbenches, one per block and three for the whole rail (rail, reenable, reset) |
-| tools/stress.tcl           | Device stress from the netlists and a raw file |
+| rtl/                       | Sequencer RTL, its synthesis rules and the fixed-order top for co-simulation |
+| benches/                   | ngspice testbenches, one per block, three for the whole rail (rail, reenable, reset) and the sequencer's logic deck |
+| tools/stress.tcl           | Device stress, junction bias and 1.8 V rail excursion from the netlists and a raw file |
+| tools/rail_bench.tcl       | Rail bench: rail deck, stress routine and logic deck at one corner, with the IP's totals |
 | tools/synth_seq.tcl        | Yosys synthesis of the sequencer |
 | tools/gate_spice.tcl       | Gate netlist to SPICE subcircuit |
 | tools/layout_png.py        | Picture of the pump core layout (doc/nb_pump_layout.png) |
 | tools/crossed.tcl          | Crossed-corner sweep of the block testbenches |
 | tools/results_table.tcl    | Results table of every row at each corner, from a sign-off run |
-| tests/                     | tcltest cases of the stress routine, planted faults |
+| tests/                     | tcltest cases of the stress routine and the rail bench, planted faults |
 | tests/crossed/crossed.toml | Crossed corners over the sign-off configuration, kept out of CI |
 | signoff/                   | Sign-off configurations, locked limits and the pending list |
 | doc/                       | Design review, design notes, crossed-corner results and the layout picture |
