@@ -91,10 +91,17 @@ test-stress:
 	$(TCLSH) tests/all.tcl
 
 # Every configuration runs whole, and the target fails if any of them did.
+# They run side by side, because the drawn core's configuration keeps only a
+# few cores busy for its first minutes, and each log is printed once all
+# have ended.
 signoff: all
-	@status=0; for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	@mkdir -p $(BUILD)/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat $(BUILD)/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

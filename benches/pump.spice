@@ -65,7 +65,9 @@ iload    vout     0    pwl(0 0 19.0u 0 19.01u 10u)
 iramp    0        vout pwl(0 0 22.80u 0 24.80u 300u)
 
 * The latch nodes of the switch drivers need gmin stepping at the first operating point.
-.option gminsteps=20
+* The Gear rule, because the trapezoidal rule left an inner node of the
+* clock driver 0.7 V below VSS after a clock edge at ff_hot (design note 6.9).
+.option gminsteps=20 method=gear
 
 .control
 set num_threads=1

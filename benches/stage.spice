@@ -61,7 +61,9 @@ rtopen   topen_s  topen 1k
 xs       tin tout ph2 ph1 gp2 gp1 tcas vss topen vss nb_stage
 
 * The latch nodes of the switch drivers need gmin stepping at the first operating point.
-.option gminsteps=20
+* The Gear rule, because the trapezoidal rule left an inner node of the
+* clock driver 0.7 V below VSS after a clock edge at ff_hot (design note 6.9).
+.option gminsteps=20 method=gear
 
 .control
 set num_threads=1

@@ -24,12 +24,16 @@ gives 101%.
 
 When DIV_EN fell, the channel charge of the 20/0.5 um switch went into the
 bottom of the string, which has only its own junction and wiring
-capacitance, and took it 0.31 V below VSS (divider bench at tt,
-forward_bias_v across the switch's drain junction). A 10 x 10 um MIM
-capacitor (C3) from that node to VSS takes the charge, and the dip is now
-41 mV (scratch copy of the same run). The node sits at VSS while the
-divider is on, so the capacitor moves neither the ratio nor the time
-constant.
+capacitance, and took it 0.31 V below VSS at tt and 0.37 V at ss_cold
+(divider and comparator benches, forward_bias_v across the switch's drain
+junction). A MIM capacitor (C3) from that node to VSS now takes the charge.
+A 10 x 10 um one brought the dip to 41 mV, but it raised the divider's
+standby current at ff_hot from 7.6 to 37 nA, because the string then
+charges the larger node for microseconds after the switch opens. With 5 x
+5 um the dip is 0.13 V at ss_cold and 0.09 V at ff_hot and the standby
+current 13 nA (scratch copies of the comparator bench of this build). The
+node sits at VSS while the divider is on, so the capacitor moves neither
+the ratio nor the time constant.
 
 2 Clock driver
 ==============
@@ -108,6 +112,66 @@ The first comparator took its hysteresis from a cross-coupled PMOS pair
 feedback at a ratio near one regenerates slowly. Plain pfet_01v8_lvt diode
 loads with a 0.1 uA sink steered by OUT onto the winning side gave 5.1 mV and
 25 ns.
+
+3.2 Sink and NOR nodes above VDD at enable and disable
+-----------------------------------------------------
+
+The node hyst joins the 0.42/9 sink M11 to the steering switches M12 and
+M13 and carried only about 1 fF. In standby M13 held it a threshold below
+VDD from underneath, and nothing pulled it down. As nbias rose at enable,
+M11 drew part of its channel charge from hyst while M13 was cut off with
+pair_n still at VDD, so hyst rose to 3.29 V at tt, 2.60 V at ss_cold and
+3.98 V at ff_hot (comparator bench of c15ed9e, excursion_v). M27, a minimum
+PMOS like M16, now holds hyst at VDD in standby, and M28, a 1/2 um
+nfet_01v8 used as a capacitor of about 15 fF, takes the charge at enable.
+The capacitor lowered the hysteresis at tt from 5.04 to 4.31 mV, because
+hyst follows pump_b down before a trip and the capacitor's current is then
+taken from the sink, so M11 was shortened to L = 8 um to restore it.
+
+The node nor_mid, between M23 and M24 in the output NOR, floated when both
+turned off within the same nanosecond at disable, and their gate charge
+lifted it 0.35 V above VDD at tt and 0.46 V at ss_cold. Driving OUT from M24
+alone leaked 100 nA in standby at ff_hot, so M29, the same device as M28,
+was placed on nor_mid instead. The table below gives the comparator bench
+of this build, one run a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Highest hyst above VDD (V)
+     - 0.085
+     - 0.078
+     - 0.088
+   * - Highest nor_mid above VDD (V)
+     - 0.144
+     - 0.087
+     - 0.109
+   * - Worst comparator junction (V)
+     - 0.144
+     - 0.110
+     - 0.133
+   * - Hysteresis (mV)
+     - 4.81
+     - 3.67
+     - 5.85
+   * - Step delay (ns)
+     - 19.1
+     - 19.7
+     - 19.4
+
+The offset over 30 mismatch samples at tt is 9.24 mV, mean plus three sigma.
+
+The whole rail at ff_hot then read excursion_v = 0.31 V on bias_top, which
+M14's gate charge lifted above VDD when CMP_EN fell in 0.23 ns (sign-off run
+of 24ef14f), an edge that the comparator bench's 5 ns EN through 1 kOhm does
+not give. M30, a 2/2 um nfet_01v8 of about 30 fF on bias_top, takes that
+charge. On a copy of the comparator bench at ff_hot with a 0.2 ns EN edge,
+bias_top went from 0.33 V above VDD to within 0.12 V, and no comparator
+figure moved.
 
 4 Sequencer
 ===========
@@ -1018,6 +1082,21 @@ finer run is no option at eleven rail runs a sign-off. The rows that these
 figures bear on keep large margins (5.02 against 15 us, 92 against
 250 uA), and the settling and current figures of the README name this
 reading.
+
+The whole sign-off of 24ef14f, with the block benches still on the
+trapezoidal rule, found the same fault in the stage and pump benches at
+ff_hot: at a rising PCLK edge the inner node of the PMOS stack that starts
+PH2 (n2_s1) went from 1.98 to -0.72 V in three steps of 0.16 ns while the
+clock driver's nodes rang, and stayed there (excursion_v 0.96 and 0.73 V).
+Both benches now use the Gear rule at their own 0.5 ns step. On copies of
+those runs at ff_hot the excursion fell to 0.26 and 0.27 V. The Gear rule
+moved the pump's load line by 1.0 to 1.5% (69.1 against 68.2 uA at 5.0 V,
+startup_us 3.28 against 3.32 us) and the stage's exit distances by less
+than 0.1%, and it read the top stage's reverse charge as 0.002% of the
+forward charge where the trapezoidal rule read 0.28%, both far inside the
+5% row. With a 2 ns step the Gear rule read the load line 5% low, so the
+block benches keep 0.5 ns. The clock driver bench, whose 0.1 ns step never
+showed the fault, keeps the trapezoidal rule.
 
 7 Crossed corners
 =================

@@ -46,4 +46,5 @@ test header-1 {every parameter of the header is read} -body {
     rail::header_parameters [file join $cases header.spice]
 } -result {vdd iload}
 
+unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
 cleanupTests

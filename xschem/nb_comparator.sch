@@ -201,6 +201,25 @@ C {devices/lab_pin.sym} 820 -1210 0 0 {name=l38 sig_type=std_logic lab=bias_top}
 C {devices/lab_pin.sym} 780 -1240 0 0 {name=l39 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 820 -1240 0 0 {name=l40 sig_type=std_logic lab=VDD}
 T {opens the bias in standby} 890 -1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -1240 0 0 {name=M30
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 -1270 0 0 {name=l141 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 -1210 0 0 {name=l142 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1480 -1240 0 0 {name=l143 sig_type=std_logic lab=bias_top}
+C {devices/lab_pin.sym} 1520 -1240 0 0 {name=l144 sig_type=std_logic lab=VSS}
+T {about 30 fF, takes M14's gate charge when EN falls within a nanosecond, which lifted bias_top 0.33 V above VDD} 1590 -1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 -1120 0 0 {name=R1
 L=150
 model=res_high_po_0p35

@@ -195,9 +195,10 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 260 -630 0 1 {name=l40 sig_type=std_logic lab=bot}
-T {bot: 10 x 10 um (about 0.2 pF) takes the switch's channel charge
-when EN falls, which took bot 0.31 V below VSS without it} 400 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -600 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {bot: 5 x 5 um (about 50 fF) takes the switch's channel charge when EN
+falls, which took bot 0.37 V below VSS without it; a larger one slows the
+string's own discharge into standby} 400 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -600 0 0 {name=C3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -630 0 0 {name=l44 sig_type=std_logic lab=bot}
 C {devices/lab_pin.sym} 400 -570 0 0 {name=l45 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 -600 0 0 {name=l41 sig_type=std_logic lab=EN}
