@@ -486,10 +486,12 @@ regulation, and gb_kick stays on signoff/pending.
 5.14 Bootstrapped nodes beyond their wells at every clock edge
 --------------------------------------------------------------
 
-The junction scan that every bench now prints (forward_bias_v) reads about
-1.1 V in each bench that holds the pump core, at every corner: 1.09 to
-1.13 V in the pump bench, 1.05 to 1.13 V in the stage bench and 1.11 to
-1.16 V in the rail (`signoff sim` runs of this build). The forward bias is
+The junction scan that every bench now prints (forward_bias_v) reads 1.15
+to 1.26 V in each bench that holds the pump core, at every corner: 1.20 to
+1.26 V in the pump bench, 1.16 to 1.18 V in the stage bench and 1.16 to
+1.19 V in the rail, re-enable and reset benches (sign-off of be54ea1, Gear
+rule). The trapezoidal rule read 1.05 to 1.13 V in the same benches. The
+forward bias is
 a clock-edge transient of the stage itself. A rising phase lifts A or B by
 nearly the full swing before its gate phase turns the pump PMOS and MWA or
 MWB on, so the node runs about 1 V above W for a few nanoseconds. A falling
@@ -497,9 +499,9 @@ phase takes the node as far below VIN, the pair's p-well, before the
 boosted NMOS refills it, and the boosted gate nodes PGA, PGB, NGA and NGB
 are kicked past W in the same way through the devices that clamp them
 (MKA, MKB, MSNA, MSNB). Three attempts, each on scratch copies of the pump
-bench at tt with the stage edited in its netlist, are given below with the
-largest forward bias over the whole run and over the regulated part
-(8 to 20 us).
+bench at tt with the stage edited in its schematic netlist and the
+trapezoidal rule, are given below with the largest forward bias over the
+whole run and over the forced-VOUT part (8 to 20 us).
 
 1. The kick and latch of 5.13 (committed): 1.09 V, the same as before, set
    by the pair's NMOS drain below VIN (MN2 of stage 1).
@@ -1098,6 +1100,64 @@ forward charge where the trapezoidal rule read 0.28%, both far inside the
 block benches keep 0.5 ns. The clock driver bench, whose 0.1 ns step never
 showed the fault, keeps the trapezoidal rule.
 
+6.10 Length of the whole sign-off
+---------------------------------
+
+The whole `make test` of be54ea1 on a clean clone took 44.3 minutes
+(2656 s) on eight cores here, with nothing beside it, against 88 minutes
+for 6cb3d30 with the transistor sequencer. The two configurations run side
+by side, and the rows are ordered so that the longest runs start first.
+The table below gives each bench's runs in that sign-off (wall time from
+the run's netlist to its last file, one run a core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Wall time each (min)
+     - Total (core-min)
+   * - rail (rail deck, stress routine, logic deck)
+     - 11
+     - 15 to 19, and the 30 uA run 23
+     - 188
+   * - pump
+     - 3
+     - 15 to 16
+     - 46
+   * - stage
+     - 3
+     - 10 to 11
+     - 31
+   * - reenable
+     - 3
+     - 8 to 10
+     - 27
+   * - reset
+     - 3
+     - 4 to 6
+     - 15
+   * - comparator (30 mismatch samples among them)
+     - 33
+     - 0.6 to 1.0
+     - 25
+   * - clkgen, divider
+     - 6
+     - 1.3 or less
+     - 3
+
+In each rail run the rail deck takes about 11 minutes with the Gear rule,
+the logic deck about 3 minutes and the stress routine about 10 s, where the
+interpreted routine of 6.5 took more than two minutes with the junction
+figures added (it now compiles one scan procedure for the raw file's
+columns). The margin against the 45-minute budget is small. The Gear rule
+costs half as much CPU again as the trapezoidal rule (6.9), and
+`.option bypass=1`, which saved 26% of a rail run at tt, moved the ripple by
+7.5% and the standby stress by 4.6%, so it was not kept. KLU saved 26% of
+the pump bench and 15% of the stage bench but moved their exit distances of
+about 1 uV by 7%, and the comparator ran slower with it, so neither bench
+takes it.
+
 7 Crossed corners
 =================
 
@@ -1152,3 +1212,22 @@ Both were run again with `signoff sim tests/crossed/crossed.toml pump
 The committed doc/crossed_corners.txt is the whole sweep of 225cd57 and
 still shows those two runs as not measured; the sweep itself has not been
 run again whole.
+
+7.2 Crossed corners after the junction fixes
+--------------------------------------------
+
+The clock driver, comparator, divider and stage changed after the sweep of
+225cd57, so the block benches were run again at the four crossed corners of
+tests/crossed/crossed.toml, eight runs at once (`signoff sim
+tests/crossed/crossed.toml clkgen stage pump divider comparator --corner
+ss_cold_high,ff_hot_low,ss_cold_swap,ff_hot_swap --samples 0 -j 8` on
+be54ea1). doc/crossed_corners.txt, which `make crossed` writes one run at a
+time, still holds the sweep of 225cd57. Every row was met at every crossing
+but two. The comparator drew 14.29 uA at ss with 1.98 V and -40 C and
+13.38 uA at ss with 1.62 V, -40 C, res low and cap high (10.25 and 10.63 uA
+at the fast crossings), above the 12 uA share that its row holds at tt
+only, as in 225cd57. The stage and pump benches read forward_bias_v of up
+to 1.30 and 1.37 V, the clock-edge forward bias of 5.14. Every excursion
+row was met, the worst 0.27 V in the pump bench at ff with 1.98 V, 85 C,
+res high and cap low.
+

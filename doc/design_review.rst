@@ -11,7 +11,10 @@ stability at the worst corner, the sequencer's sequences and the CPU time of
 the longest run). Nothing was simulated at review time. A second reading of
 the plan added two cases (R2.1 and R2.2). The first whole rail was then read
 as netlists and waveforms, and the changed plan read once more, which added
-R3.1 to R3.10. The plan carries every accepted fix.
+R3.1 to R3.10. The corner closure was run again on a clean clone, with the
+transistor sequencer and with its gate netlist co-simulated, and the changed
+plan had a second reading, which added R4.1 to R4.12. The plan carries every
+accepted fix.
 
 2 Findings on the plan
 ======================
@@ -241,3 +244,138 @@ The table below gives the findings R3.1 to R3.10 in the same form.
      - minor
      - Every run counted, faults on block benches, KLU kept.
      - Not met: see R3.5.
+
+4 Findings on the corner closure
+================================
+
+The table below gives the findings R4.1 to R4.12 in the same form. Unless a
+state says otherwise it comes from the whole `make test` of be54ea1 on a
+clean clone (README), in which every whole-rail deck co-simulates the
+sequencer and integrates with the Gear rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - R4.1
+     - The transistor sequencer's flops took their opposite state in one
+       time step with no clock edge and no input moving, at times that
+       changed with the machine.
+     - serious
+     - The rail, re-enable and reset decks co-simulate the sequencer's gate
+       netlist in Icarus (design note 6.8). The logic deck checks the
+       transistor sequencer's output edges against the RTL, and the rail
+       counts rises of the stages' precharge command while enabled.
+     - Seventeen co-simulated whole-rail runs in that sign-off, and as many in
+       that of 24ef14f, kept every state. Row logic_errors: 0 at every corner;
+       row precharge_commands: 0 at every corner; met.
+   * - R4.2
+     - Any XSPICE device lowers trtol to 1 for the whole circuit, which
+       doubled the rail's CPU time.
+     - serious
+     - Every deck with a bridge sets xtrtol = 7. The co-simulated rail is
+       compared with the transistor runs at three corners in design note
+       6.8.
+     - Design note 6.8: mean, settling, discharge and stress within 0.2%
+       and ripple within 3% of the transistor runs at tt and ss_cold; the
+       transistor run at ff_hot lost its state. CPU time: a rail deck of about 11 minutes in that sign-off with the Gear
+       rule (6.9), against 30 to 45 minutes with the transistor sequencer.
+   * - R4.3
+     - The locked current rows would read the analog blocks alone, and a
+       split judged on the Yosys netlist would not bound the shipped logic.
+     - serious
+     - The rail bench runs the co-simulated rail deck and the logic deck at
+       the same corner and sample, and prints idd_ua, istandby_ua and
+       efficiency_pct as the IP's totals with both parts beside them.
+     - Rows supply_current (92.4 uA at tt, of which the logic 1.2 uA)
+       and standby_current (0.50 uA at ff_hot, of which the logic 0.18 uA),
+       met; rows logic_current (1.19 uA, 5 uA or less) and logic_standby
+       (0.18 uA, 0.7 uA or less), met.
+   * - R4.4
+     - stress_v covers the whole run and is pinned by the output switch, so
+       it would not move if the stage precharge failed.
+     - serious
+     - The stress routine takes a time window and a device set. The rail
+       prints stress_exit_v, stress_exit_chain_v and stress_standby_v, both
+       ways (README, first table).
+     - Rows stress_exit (4.25, 4.40 and 4.23 V), stress_exit_chain (3.67,
+       3.82 and 3.89 V) and stress_standby (2.06, 1.78 and 2.16 V) at tt,
+       ss_cold and ff_hot, met. With PDIS high (printed): 4.34, 4.50 and
+       4.17 V; 4.05, 4.32 and 3.62 V; 3.03, 3.33 and 2.98 V.
+   * - R4.5
+     - The clock driver's feedback nodes swung to +2.73 V and -0.86 V every
+       cycle at ff_hot.
+     - serious
+     - RC delays in place of the long-channel inverters, and resized
+       request stacks (design note 2.5). The scan also found the
+       comparator's hysteresis node 1.5 V above VDD at each enable and the
+       divider's string 0.31 V below VSS when DIV_EN fell (design notes 3.2
+       and 1.2), and a clock driver node thrown past its rail by the
+       trapezoidal rule in the rail (6.9).
+     - Rows clkgen_excursion (0.18 V at worst), comparator_excursion
+       (0.14 V), divider_excursion (0.13 V), and the whole-rail excursion
+       rows (0.25 V at worst, ff_hot), met at every corner.
+   * - R4.6
+     - The CLOSE-driven kick lifted GB 0.7 V above W at each exit.
+     - serious
+     - The kick trimmed to 3.5 x 3.5 um and MPB shortened to 0.42/4
+       (design note 5.13).
+     - Stage bench: GB within 0.19 V of W at every corner. Pump bench at
+       ff_hot: 0.78 V above W on the CLOSE edge, open (gb_kick on
+       signoff/pending).
+   * - R4.7
+     - Junction and rail checks in block benches miss the mode changes,
+       which only the whole-rail decks drive.
+     - serious
+     - The routine that reads the terminals reads every MOS junction and
+       1.8 V terminal, and the rail, re-enable and reset benches print
+       forward_bias_v and excursion_v over the whole run.
+     - Rows rail_excursion, reenable_excursion and reset_excursion
+       (0.25 V at worst), met. Rows rail_forward_bias, reenable_forward_bias
+       and reset_forward_bias read 1.16 to 1.19 V, the pump stages'
+       bootstrapped nodes beyond their wells at every clock edge (design note
+       5.14): open on signoff/pending after three attempts, as are the stage
+       and pump benches' forward-bias rows.
+   * - R4.8
+     - A bridge draws nothing from a logic input left between the rails.
+     - serious
+     - The rail and reset decks print PUMP's distance from the nearer rail
+       over the standby window.
+     - Rows pump_standby_rail and reset_pump_standby_rail: 1 uV or less
+       at every corner, met.
+   * - R4.9
+     - The damped trapezoidal rule read the ripple low.
+     - minor
+     - No damping factor. The plain rule itself threw a clock driver node
+       past its rail, so the whole-rail decks use the Gear rule, which reads
+       the ripple within 0.2% of a finer run (design note 6.9).
+     - Design note 6.9.
+   * - R4.10
+     - The clock driver's stop timer takes the phases low within a few
+       nanoseconds of PRE_N's rise, so a phase may fall after the switches
+       have closed.
+     - minor
+     - None to the plan. The whole-rail decks judge the race by their
+       junction rows.
+     - Forward-bias rows of the rail and reset benches: open, set by
+       the pump stages' clock edges, not by the stop (design note 5.14).
+   * - R4.11
+     - A mean of 6.10 V plus half the ripple at 1.62 V would put about 4.6 V
+       across the output switch, over the design's 4.5 V rule.
+     - minor
+     - None until the stacked output switch.
+     - Row stress_exit at ss_cold: 4.40 V, within the 4.5 V rule
+       (stress_exit_rule, printed).
+   * - R4.12
+     - A start-up near 15 us would open the regulated window before
+       regulation.
+     - minor
+     - None while t_settle stays at 8 us or less at every corner.
+     - Row t_settle: 5.01, 7.86 and 3.56 us at tt, ss_cold and ff_hot,
+       met, so the window stays.
+
