@@ -141,6 +141,45 @@ proc rail::simulate {deck expected} {
     return $figures
 }
 
+# A mismatch sample, or a deck parameter that the sign-off sets away from
+# the deck's own default, named for the log; empty for the corner itself.
+proc rail::variant {deck} {
+    if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
+        return "mismatch sample $::env(SIGNOFF_SEED)"
+    }
+    set changed {}
+    foreach {- assignments} [regexp -all -inline -line -nocase {^\s*\.param\s+(.*)$} [rail::read_text $deck]] {
+        foreach {- name default} [regexp -all -inline {(\w+)\s*=\s*(\S+)} $assignments] {
+            set key SIGNOFF_[string toupper $name]
+            if {![info exists ::env($key)]} { continue }
+            set given $::env($key)
+            set same [expr {$given eq $default}]
+            if {!$same && [rail::number $given] ne "" && [rail::number $default] ne ""} {
+                set same [expr {abs([rail::number $given] - [rail::number $default]) <= 1e-12 * abs([rail::number $default])}]
+            }
+            if {!$same} {
+                lappend changed "$name = $given"
+            }
+        }
+    }
+    return [join $changed ", "]
+}
+
+# A SPICE number with its scale suffix, or empty
+proc rail::number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*$} $text -> mantissa suffix]} {
+        return ""
+    }
+    if {![string is double -strict $mantissa]} {
+        return ""
+    }
+    if {$suffix eq ""} {
+        return $mantissa
+    }
+    return [expr {$mantissa * [dict get $scales [string tolower $suffix]]}]
+}
+
 proc rail::print {figures names} {
     foreach name $names {
         puts "$name = [dict get $figures $name]"
@@ -194,6 +233,16 @@ proc rail::main {} {
         expr {[dict get $analog $name] * 1e-6}
     }]
     puts [rail::stress $deck [file join $folder rail.raw] $windows]
+
+    # The logic deck drives PUMP from a source and holds no load or PDIS, so
+    # its figures change with the corner alone. A mismatch sample or a load
+    # or PDIS variant of the rail leaves it out, and prints the analog parts
+    # only, because no row reads the logic or the totals there.
+    set variant [rail::variant [file join $root benches rail.spice]]
+    if {$variant ne ""} {
+        puts "rail_bench: logic deck not run for $variant; totals not printed"
+        return
+    }
 
     # the sequencer's own transistors
     set deck [rail::compose [file join $root benches logic.spice] $folder logic]
