@@ -18,7 +18,7 @@ SAVES     := $(SAVED:%=$(BUILD)/%_saves.spice)
 
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists layout kit-cells saves test test-stress signoff pending results rail crossed clean
+.PHONY: all netlists layout kit-cells saves test test-stress signoff pending datasheet plots rail crossed clean
 
 all: netlists layout seq kit-cells $(SAVES)
 
@@ -107,10 +107,21 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# The README's two results tables, from the last whole sign-off run
-results:
-	$(TCLSH) tools/results_table.tcl -exits $(CONFIG) $(BUILD)/signoff/nest_boost/spec/values.csv
-	$(TCLSH) tools/results_table.tcl $(CONFIG) $(BUILD)/signoff/nest_boost/spec/values.csv
+# ---------------------------------------------------------------------------
+# Datasheet
+# ---------------------------------------------------------------------------
+# The datasheet's tables, the README's and the curves come from one whole
+# sign-off run, named by RUN. Point SPEC at another clone's run to take its
+# figures.
+SPEC ?= $(BUILD)/signoff/nest_boost/spec
+RUN  ?= the sign-off of $(shell git rev-parse --short HEAD)
+
+datasheet:
+	$(TCLSH) tools/datasheet.tcl -config $(CONFIG) -values $(SPEC)/values.csv -run "$(RUN)" \
+	  -template doc/datasheet.in.rst -out doc/datasheet.rst -readme README.md
+
+plots:
+	$(TCLSH) tools/plots.tcl -spec $(SPEC) -run "$(RUN)" -out doc
 
 test: all test-stress
 	$(MAKE) --no-print-directory pending
