@@ -19,6 +19,7 @@ SAVES     := $(SAVED:%=$(BUILD)/%_saves.spice)
 export TMPDIR ?= /tmp
 
 .PHONY: all netlists layout kit-cells saves test test-stress signoff pending results rail crossed clean
+.PHONY: model-params model-lint model-verilator
 
 all: netlists layout seq kit-cells $(SAVES)
 
@@ -115,6 +116,33 @@ results:
 test: all test-stress
 	$(MAKE) --no-print-directory pending
 	$(MAKE) --no-print-directory signoff
+
+# ---------------------------------------------------------------------------
+# Rail model
+# ---------------------------------------------------------------------------
+# The corner parameters come from the model bench's run folders, one for each
+# corner, by default those of the last whole sign-off. After single runs,
+# name the folders, e.g.
+#   make model-params MODEL_RUNS="build/model/runs/tt build/model/runs/ss_cold build/model/runs/ff_hot"
+MODEL_RUNS    ?= $(wildcard $(BUILD)/signoff/nest_boost/spec/model/*)
+MODEL_SOURCES := model/nb_rail_model.sv rtl/nb_seq.sv rtl/nb_clock_gate.sv
+VERILATOR     ?= verilator
+
+model-params:
+	$(TCLSH) tools/model_params.tcl -out model/nb_rail_params.svh $(MODEL_RUNS)
+
+model-lint:
+	$(VERILATOR) --lint-only --timing -Imodel --top-module nb_rail_model $(MODEL_SOURCES)
+
+# The start-up testbench built by Verilator, at the typical corner
+model-verilator:
+	@mkdir -p $(BUILD)/model
+	$(VERILATOR) --binary --timing -Wno-ZERODLY -Imodel -DNB_RAIL_CORNER='"tt"' -DNB_RAIL_VDD=1.8 \
+	  --top-module nb_rail_startup_tb --Mdir $(BUILD)/model/verilator -o nb_rail_startup_tb \
+	  $(MODEL_SOURCES) model/nb_rail_startup_tb.sv > $(BUILD)/model/verilator.log 2>&1 \
+	  || { cat $(BUILD)/model/verilator.log; exit 1; }
+	$(BUILD)/model/verilator/nb_rail_startup_tb | tee $(BUILD)/model/verilator_run.log
+	@grep -q '^startup_model_us = ' $(BUILD)/model/verilator_run.log
 
 # ---------------------------------------------------------------------------
 # Crossed corners, outside CI

@@ -30,16 +30,20 @@ module nb_rail_model #(
     real  trip_down_gain;            // VOUT at the lower trip over VREF
     real  delay_rise;                // ns
     real  delay_fall;                // ns
+    real  delay_wake;                // ns, CMP_EN to PUMP
     logic pump_rest;
     real  r_switch;                  // Ohm
     real  r_divider;                 // Ohm
 
     `include "nb_rail_params.svh"
 
-    // VOUT is refreshed at least this often between events, and the lower
-    // trip is found between refreshes, so the step stays below the
-    // comparator's delays.
-    localparam real STEP = 10.0;     // ns
+    // VOUT is solved exactly between events, so the start-up time reads the
+    // same at 10, 1 and 0.1 ns. The step refreshes VOUT for testbenches and
+    // finds the lower trip in time, so it stays below the comparator's delays.
+`ifndef NB_RAIL_STEP
+`define NB_RAIL_STEP 10.0
+`endif
+    localparam real STEP = `NB_RAIL_STEP;  // ns
 
     // -----------------------------------------------------------------------
     // Sequencer
@@ -149,7 +153,7 @@ module nb_rail_model #(
     always @(CMP_EN)
         if (CMP_EN) begin
             comparator_high = VOUT < 0.5 * (trip_up_gain + trip_down_gain) * VREF;
-            pump_follows(comparator_high, comparator_high ? delay_rise : delay_fall);
+            pump_follows(comparator_high, delay_wake);
         end else begin
             comparator_high = pump_rest;
             pump_follows(pump_rest, 0.0);
@@ -158,7 +162,9 @@ module nb_rail_model #(
     // -----------------------------------------------------------------------
     // Load, divider and output switch
     // -----------------------------------------------------------------------
-    // Between events C dV/dt = source - sink * VOUT, solved exactly.
+    // Between events C dV/dt = source - sink * VOUT, solved exactly. PDIS is
+    // not modelled: after a conventional exit the stage outputs stay
+    // charged, and a start from there is faster than the model's.
     task automatic settle();
         real now, dt, v_before, t_before, v_final;
         now = $realtime * 1e-9;
@@ -224,9 +230,5 @@ module nb_rail_model #(
     always @(posedge PUMP)
         if (!phase_done && (PCLK || $realtime - t_pclk_fall < 0.5 * clock_period))
             phase_starts();
-
-    // PDIS leaves the stage outputs charged after an exit, which this model
-    // does not hold, so a start after a conventional exit reads slow.
-    wire unused_pdis = PDIS;
 
 endmodule

@@ -6,6 +6,8 @@
 # Run by signoff as the command of the rail bench, from the project's root,
 # with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD set.
 
+source [file join [file dirname [file normalize [info script]]] decks.tcl]
+
 namespace eval rail {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -20,131 +22,6 @@ namespace eval rail {
 
     # devices of the four stages, without the output switch and its command path
     variable chain_nets {xnb.xpump.x[1-4][._]*}
-}
-
-proc rail::read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc rail::write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# ---------------------------------------------------------------------------
-# Decks
-# ---------------------------------------------------------------------------
-
-# Body of a project deck: $ROOT filled in, project includes read in, and
-# each d_cosim image linked into the run folder, because ngspice lowers the
-# case of a path in sim_args.
-proc rail::expand {path folder {depth 0}} {
-    variable root
-    if {$depth > 10} {
-        error "includes nested deeper than 10 files at $path"
-    }
-    set text [string map [list "\$ROOT" $root] [rail::read_text $path]]
-    set lines {}
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*\.inc(?:lude)?\s+["']?([^"'\s]+)} $line -> target]
-            && [string match "$root/*" $target]} {
-            lappend lines "* $line" [rail::expand $target $folder [expr {$depth + 1}]]
-            continue
-        }
-        if {[regexp {sim_args\s*=\s*\[\s*"([^"]+)"} $line -> image]} {
-            if {![file readable $image]} {
-                error "co-simulation image $image is missing (make seq)"
-            }
-            set link [file join $folder [file tail $image]]
-            file delete $link
-            file link -symbolic $link $image
-            set line [string map [list "\"$image\"" "\"./[file tail $image]\""] $line]
-        }
-        lappend lines $line
-    }
-    return [join $lines "\n"]
-}
-
-# Parameters that the sign-off header sets for this corner and sample.
-proc rail::header_parameters {header} {
-    set names {}
-    foreach {- assignments} [regexp -all -inline -line -nocase {^\s*\.param\s+(.*)$} [rail::read_text $header]] {
-        foreach {- name} [regexp -all -inline {(\w+)\s*=} $assignments] {
-            lappend names [string tolower $name]
-        }
-    }
-    return $names
-}
-
-# A run deck: the deck's title, the header and the cells, then its body with
-# any default that the header sets taken out.
-proc rail::compose {deck folder name} {
-    set header $::env(SIGNOFF_HEADER)
-    set given [rail::header_parameters $header]
-    set body [split [rail::expand $deck $folder] "\n"]
-    set lines [list [lindex $body 0] ".include \"$header\"" ".include \"$::env(SIGNOFF_NETLIST)\""]
-    foreach line [lrange $body 1 end] {
-        if {[regexp -nocase {^\s*\.param\s+(.*)$} $line -> assignments]} {
-            set kept {}
-            foreach assignment [regexp -all -inline {\w+\s*=\s*(?:\{[^\}]*\}|\S+)} $assignments] {
-                regexp {^(\w+)} $assignment -> parameter
-                if {[string tolower $parameter] ni $given} {
-                    lappend kept $assignment
-                }
-            }
-            if {[llength $kept] == 0} { continue }
-            set line ".param [join $kept { }]"
-        }
-        if {[string tolower [string trim $line]] eq ".end"} { continue }
-        lappend lines $line
-    }
-    lappend lines ".end"
-    set path [file join $folder $name.sp]
-    rail::write_text $path "[join $lines \n]\n"
-    return $path
-}
-
-# Run ngspice on a deck in the run folder and return its figures, failing on
-# any error in its log or any expected figure left out.
-proc rail::simulate {deck expected} {
-    set folder [file dirname $deck]
-    set log [file rootname $deck].log
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b [file tail $deck] >& $log} message]
-    cd $here
-    set text [rail::read_text $log]
-    set problems [regexp -all -inline -line -nocase \
-        {^.*(?:^\s*error|timestep too small|simulation\(s\) aborted|failed!|no such vector|can't evaluate).*$} $text]
-    if {$status || [llength $problems] > 0} {
-        set first [expr {[llength $problems] ? [lindex $problems 0] : $message}]
-        error "ngspice failed on [file tail $deck]: [string trim $first] (see $log)"
-    }
-    set figures [dict create]
-    foreach {- name value} [regexp -all -inline -line {^(\w+)\s+=\s+(\S+)\s*$} $text] {
-        if {[string is double -strict $value]} {
-            dict set figures $name $value
-        }
-    }
-    foreach name $expected {
-        if {![dict exists $figures $name]} {
-            error "[file tail $deck] printed no $name (see $log)"
-        }
-    }
-    return $figures
-}
-
-proc rail::print {figures names} {
-    foreach name $names {
-        puts "$name = [dict get $figures $name]"
-    }
 }
 
 # ---------------------------------------------------------------------------
@@ -186,9 +63,9 @@ proc rail::main {} {
     set folder $::env(SIGNOFF_DIR)
 
     # whole rail, co-simulated sequencer
-    set deck [rail::compose [file join $root benches rail.spice] $folder rail]
-    set analog [rail::simulate $deck $rail_figures]
-    rail::print $analog [lrange $rail_figures 0 end-3]
+    set deck [deck::compose [file join $root benches rail.spice] $folder rail]
+    set analog [deck::simulate $deck $rail_figures]
+    deck::print $analog [lrange $rail_figures 0 end-3]
 
     set windows [lmap name {t_off_us t_standby_us t_standby_end_us} {
         expr {[dict get $analog $name] * 1e-6}
@@ -196,9 +73,9 @@ proc rail::main {} {
     puts [rail::stress $deck [file join $folder rail.raw] $windows]
 
     # the sequencer's own transistors
-    set deck [rail::compose [file join $root benches logic.spice] $folder logic]
-    set logic [rail::simulate $deck $logic_figures]
-    rail::print $logic [concat $logic_figures [lsearch -all -inline -regexp [dict keys $logic] {^edge_\w+_ns$}]]
+    set deck [deck::compose [file join $root benches logic.spice] $folder logic]
+    set logic [deck::simulate $deck $logic_figures]
+    deck::print $logic [concat $logic_figures [lsearch -all -inline -regexp [dict keys $logic] {^edge_\w+_ns$}]]
 
     # the IP's totals
     set vdd $::env(SIGNOFF_VDD)

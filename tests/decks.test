@@ -1,21 +1,21 @@
 # ---------------------------------------------------------------------------
-# rail_bench.test: run decks composed by the rail bench
+# decks.test: run decks composed for the command benches
 # ---------------------------------------------------------------------------
 package require tcltest 2
 namespace import tcltest::*
 
 set here  [file dirname [file normalize [info script]]]
 set cases [file join $here cases rail]
-source [file join [file dirname $here] tools rail_bench.tcl]
-set rail::root [file dirname $here]
+source [file join [file dirname $here] tools decks.tcl]
+set deck::root [file dirname $here]
 
 set scratch [makeDirectory rail_scratch]
 set ::env(SIGNOFF_HEADER)  [file join $cases header.spice]
 set ::env(SIGNOFF_NETLIST) [file join $scratch cells.spice]
 
 proc composed {} {
-    set path [rail::compose [file join $::cases deck.spice] $::scratch rail]
-    return [split [rail::read_text $path] "\n"]
+    set path [deck::compose [file join $::cases deck.spice] $::scratch rail]
+    return [split [deck::read_text $path] "\n"]
 }
 
 test compose-1 {title, header and cells come first} -body {
@@ -39,11 +39,11 @@ test compose-4 {the deck ends once, at its last line} -body {
 
 test compose-5 {a missing image fails} -body {
     set deck [makeFile "* no image\n.model logic d_cosim sim_args=\[\"$scratch/absent.vvp\"\]\n.end\n" absent.spice $scratch]
-    rail::compose $deck $scratch absent
+    deck::compose $deck $scratch absent
 } -returnCodes error -match glob -result {co-simulation image */absent.vvp is missing*}
 
 test header-1 {every parameter of the header is read} -body {
-    rail::header_parameters [file join $cases header.spice]
+    deck::header_parameters [file join $cases header.spice]
 } -result {vdd iload}
 
 unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
