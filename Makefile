@@ -137,7 +137,7 @@ model-lint:
 # The start-up testbench built by Verilator, at the typical corner
 model-verilator:
 	@mkdir -p $(BUILD)/model
-	$(VERILATOR) --binary --timing -Wno-ZERODLY -Imodel -DNB_RAIL_CORNER='"tt"' -DNB_RAIL_VDD=1.8 \
+	$(VERILATOR) --binary --timing --build-jobs 1 -Wno-ZERODLY -Imodel -DNB_RAIL_CORNER='"tt"' -DNB_RAIL_VDD=1.8 \
 	  --top-module nb_rail_startup_tb --Mdir $(BUILD)/model/verilator -o nb_rail_startup_tb \
 	  $(MODEL_SOURCES) model/nb_rail_startup_tb.sv > $(BUILD)/model/verilator.log 2>&1 \
 	  || { cat $(BUILD)/model/verilator.log; exit 1; }

@@ -1231,3 +1231,98 @@ to 1.30 and 1.37 V, the clock-edge forward bias of 5.14. Every excursion
 row was met, the worst 0.27 V in the pump bench at ff with 1.98 V, 85 C,
 res high and cap low.
 
+
+8 Rail model
+============
+
+8.1 Stage capacitance twice the budget's estimate
+-------------------------------------------------
+
+The start-up budget and the pump bench's start-up integral take about 4 pF
+of stage capacitance beside the 50 pF load. The model bench measures it as
+the charge that the pump core takes from VOUT, beyond its settled load
+line, when the held VOUT steps from one level to the next, summed from VDD
+to 6 V. Most of that charge fills the inner stage nodes, which no sum of
+capacitors at VOUT shows. It came to 9.68 pF at tt, 8.52 pF at ss_cold and
+10.92 pF at ff_hot (`signoff sim signoff/nest_boost.toml model --corner
+tt,ss_cold,ff_hot -j 2` on 06be608), and each of the five steps read within
+0.3 pF of the others at tt. With it the model's start-up came within 4% of
+the transistors at every corner, as the table below shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model (us)
+     - Transistors (us)
+     - Error (%)
+   * - tt
+     - 5.198
+     - 5.014
+     - 3.66
+   * - ss_cold
+     - 7.998
+     - 7.864
+     - 1.71
+   * - ff_hot
+     - 3.698
+     - 3.560
+     - 3.87
+
+The pump bench's integral (4.71 us at tt against 5.01 us on the rail) is
+still taken over 54 pF.
+
+8.2 Load line at a coarser step
+-------------------------------
+
+The model bench's pump deck holds six levels (the pump bench's 6.24 V level
+lies on the straight line between 6.0 and 6.5 V to 0.01%), lets each later
+level settle for 1.3 us and averages the last 0.5 us, and saves only VOUT
+and the source current. At a 1 ns step it read the load line 1.0 to 2.1%
+below the pump bench at tt, so it keeps the 0.5 ns step. The currents of
+the settings kept are compared with the pump bench at tt below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - Pump bench (uA)
+     - Model bench (uA)
+     - Difference (%)
+   * - VDD
+     - 91.452
+     - 91.403
+     - -0.05
+   * - 3.0 V
+     - 76.261
+     - 76.094
+     - -0.22
+   * - 4.0 V
+     - 62.496
+     - 62.380
+     - -0.19
+   * - 5.0 V
+     - 49.468
+     - 49.324
+     - -0.29
+   * - 6.0 V
+     - 36.730
+     - 36.588
+     - -0.39
+   * - 6.5 V
+     - 30.353
+     - 30.259
+     - -0.31
+
+Runs with 2.5 us levels at ss_cold and ff_hot showed the same settling. A
+window ending 1.5 us after a step read within 0.34% of the settled current
+from 3 to 5 V at both corners. The pump deck took 151 to 161 s of CPU at
+the three corners, against 389 s for the pump bench at tt.
+
+8.3 String parameter passed down in Icarus
+------------------------------------------
+
+Icarus 13 stops with "Unable to bind variable" when a module passes its own
+string parameter to the model's CORNER, and takes it only as a literal.
+The start-up testbench therefore gets its corner as a macro
+(NB_RAIL_CORNER). Verilator takes either form.

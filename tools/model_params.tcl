@@ -11,16 +11,17 @@
 namespace eval params {
     variable corners {tt ss_cold ff_hot}
 
-    # name in model_params.txt, variable of the model, scale to SI
+    # name in model_params.txt, variable of the model, its format with the
+    # exponent that takes the value to SI
     variable scalars {
-        c_stage_pf      c_stage         1e-12
-        trip_up_gain    trip_up_gain    1
-        trip_down_gain  trip_down_gain  1
-        delay_rise_ns   delay_rise      1
-        delay_fall_ns   delay_fall      1
-        delay_wake_ns   delay_wake      1
-        r_switch_kohm   r_switch        1e3
-        r_divider_mohm  r_divider       1e6
+        c_stage_pf      c_stage         %.4fe-12
+        trip_up_gain    trip_up_gain    %.6f
+        trip_down_gain  trip_down_gain  %.6f
+        delay_rise_ns   delay_rise      %.3f
+        delay_fall_ns   delay_fall      %.3f
+        delay_wake_ns   delay_wake      %.3f
+        r_switch_kohm   r_switch        %.4fe3
+        r_divider_mohm  r_divider       %.4fe6
     }
     variable line_names {iout_vdd_ua iout_3v_ua iout_4v_ua iout_5v_ua iout_6v_ua iout_6v5_ua}
     variable required {corner commit command level_vdd_v pump_rest}
@@ -65,20 +66,16 @@ proc params::store {path values} {
 # Include file
 # ---------------------------------------------------------------------------
 
-proc params::number {value} {
-    format %.6g $value
-}
-
 proc params::branch {values} {
     variable scalars
     variable line_names
-    set volts [list [params::number [dict get $values level_vdd_v]] 3.0 4.0 5.0 6.0 6.5]
-    set amps [lmap name $line_names { params::number [expr {[dict get $values $name] * 1e-6}] }]
+    set volts [list [format %.2f [dict get $values level_vdd_v]] 3.00 4.00 5.00 6.00 6.50]
+    set amps [lmap name $line_names { format %.4fe-6 [dict get $values $name] }]
     set lines {}
     lappend lines [format "        %-14s = '{%s};" line_volts [join $volts ", "]]
     lappend lines [format "        %-14s = '{%s};" line_amps [join $amps ", "]]
-    foreach {name variable scale} $scalars {
-        lappend lines [format "        %-14s = %s;" $variable [params::number [expr {[dict get $values $name] * $scale}]]]
+    foreach {name variable form} $scalars {
+        lappend lines [format "        %-14s = %s;" $variable [format $form [dict get $values $name]]]
     }
     lappend lines [format "        %-14s = 1'b%d;" pump_rest [expr {[dict get $values pump_rest] ? 1 : 0}]]
     return [join $lines "\n"]

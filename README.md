@@ -187,24 +187,28 @@ reason, is on signoff/pending.
 
 ## 3 Use
 
-Four commands cover normal work, and a fifth runs the block testbenches at
-crossed corners outside CI. Each one that simulates or draws builds what it
-needs first (xschem netlists, the layout, the sequencer's gate netlist and
-the save lists).
+Four commands cover normal work, a fifth runs the block testbenches at
+crossed corners outside CI, and three more serve the rail model. Each one
+that simulates or draws builds what it needs first (xschem netlists, the
+layout, the sequencer's gate netlist and the save lists).
 
-| Command        | What it does |
-|----------------|--------------|
-| `make rail`    | Runs the rail testbench at the typical corner and prints its figures |
-| `make layout`  | Draws the pump core with Magic into build/layout/nb_pump.gds |
-| `make test`    | Runs the stress routine's tests, prints signoff/pending and runs `signoff run` on every configuration |
-| `make results` | Prints the two results tables below from the last whole sign-off run |
-| `make crossed` | Runs each block testbench once at four crossed corners and writes doc/crossed_corners.txt (outside CI, about one hour of one core) |
+| Command                | What it does |
+|------------------------|--------------|
+| `make rail`            | Runs the rail testbench at the typical corner and prints its figures |
+| `make layout`          | Draws the pump core with Magic into build/layout/nb_pump.gds |
+| `make test`            | Runs the stress routine's tests, prints signoff/pending and runs `signoff run` on every configuration |
+| `make results`         | Prints the two results tables below from the last whole sign-off run |
+| `make crossed`         | Runs each block testbench once at four crossed corners and writes doc/crossed_corners.txt (outside CI, about one hour of one core) |
+| `make model-params`    | Writes model/nb_rail_params.svh from the model bench's runs at tt, ss_cold and ff_hot (MODEL_RUNS, by default the last whole sign-off's) |
+| `make model-lint`      | Lints the rail model and the sequencer's RTL with Verilator |
+| `make model-verilator` | Builds the model's start-up testbench with Verilator and runs it at tt |
 
 The project needs the machine's `signoff` command, which is its sign-off. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands on signoff/pending with its reason.
-The other tools are ngspice, xschem, Yosys, Magic, Netgen, KLayout, tclsh
-with tcllib and the SKY130 kit under `$PDK_ROOT`.
+The other tools are ngspice, xschem, Yosys, Magic, Netgen, KLayout, Icarus
+Verilog, tclsh with tcllib and the SKY130 kit under `$PDK_ROOT`, and
+Verilator for the two model targets that name it.
 
 ## 4 Files
 
@@ -217,15 +221,19 @@ The sources are laid out as follows.
 | spice/nb_seq_cosim.spice   | Sequencer's gate netlist co-simulated in Icarus, for the whole-rail decks |
 | layout/nb_pump.tcl         | Magic script that draws the pump core from the kit's device generators |
 | rtl/                       | Sequencer RTL, its synthesis rules and the fixed-order top for co-simulation |
-| benches/                   | ngspice testbenches, one per block, three for the whole rail (rail, reenable, reset) and the sequencer's logic deck |
+| model/                     | Real-number SystemVerilog model of the rail, its corner parameters and its start-up testbench |
+| benches/                   | ngspice testbenches, one per block, three for the whole rail (rail, reenable, reset), the sequencer's logic deck and the model bench's three decks |
 | tools/stress.tcl           | Device stress, junction bias and 1.8 V rail excursion from the netlists and a raw file |
+| tools/decks.tcl            | Run decks composed from the sign-off header and cells, for the command benches |
 | tools/rail_bench.tcl       | Rail bench: rail deck, stress routine and logic deck at one corner, with the IP's totals |
+| tools/model_bench.tcl      | Model bench: the model's block decks, the model in Icarus and a transistor start-up at one corner |
+| tools/model_params.tcl     | Model parameters per corner from the model bench's runs |
 | tools/synth_seq.tcl        | Yosys synthesis of the sequencer |
 | tools/gate_spice.tcl       | Gate netlist to SPICE subcircuit |
 | tools/layout_png.py        | Picture of the pump core layout (doc/nb_pump_layout.png) |
 | tools/crossed.tcl          | Crossed-corner sweep of the block testbenches |
 | tools/results_table.tcl    | Results table of every row at each corner, from a sign-off run |
-| tests/                     | tcltest cases of the stress routine and the rail bench, planted faults |
+| tests/                     | tcltest cases of the stress routine, the deck procedures and the model parameters, planted faults |
 | tests/crossed/crossed.toml | Crossed corners over the sign-off configuration, kept out of CI |
 | signoff/                   | Sign-off configurations, locked limits and the pending list |
 | doc/                       | Design review, design notes, crossed-corner results and the layout picture |
