@@ -20,9 +20,10 @@ export TMPDIR ?= /tmp
 
 .PHONY: all netlists layout kit-cells saves test test-stress signoff pending results rail crossed clean
 
-all: netlists layout seq kit-cells $(SAVES)
+all: netlists layout seq flow kit-cells $(SAVES)
 
 include rtl/nb_seq.mk
+include rtl/nb_flow.mk
 
 # ---------------------------------------------------------------------------
 # Schematic netlists

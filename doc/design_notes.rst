@@ -281,6 +281,21 @@ a reset test that checks the outputs as one vector would fail a clean
 netlist. The sequencer's reset test checks each output on its own with
 === 1'bx and === 1'bz.
 
+4.7 Clock tree of the stock flow
+--------------------------------
+
+With the flow's own clock tree settings, CTS balanced the branch that feeds
+the PCLK clock gate against the flops behind the core clock gate, and put
+eight clkbuf_8 in series ahead of it, although PCLK has no sink inside the
+block. The final netlist had 81 cells, 14 of them clkbuf_8, and every one
+of those switches at 10 MHz whenever the sequencer runs. With clkbuf_2 as
+the only tree buffer, no dummy loads and no latency balancing
+(-no_insertion_delay in flow/config.mk) the tree is six clkbuf_2 and the
+final netlist 69 cells. A delay-buffer derate of 0 alone left the padding
+in place (ten clkbuf_2). The same first run buffered all nine signal ports
+with clkdlybuf4s15_1, a delay cell. The ports now get buf_2, the buffer
+that tools/synth_seq.tcl places on its ports.
+
 5 Pump core
 ===========
 

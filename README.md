@@ -196,6 +196,7 @@ the save lists).
 |----------------|--------------|
 | `make rail`    | Runs the rail testbench at the typical corner and prints its figures |
 | `make layout`  | Draws the pump core with Magic into build/layout/nb_pump.gds |
+| `make flow`    | Takes the sequencer through the stock OpenROAD flow into build/flow and prints its violations and slack |
 | `make test`    | Runs the stress routine's tests, prints signoff/pending and runs `signoff run` on every configuration |
 | `make results` | Prints the two results tables below from the last whole sign-off run |
 | `make crossed` | Runs each block testbench once at four crossed corners and writes doc/crossed_corners.txt (outside CI, about one hour of one core) |
@@ -203,7 +204,8 @@ the save lists).
 The project needs the machine's `signoff` command, which is its sign-off. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands on signoff/pending with its reason.
-The other tools are ngspice, xschem, Yosys, Magic, Netgen, KLayout, tclsh
+The other tools are ngspice, Icarus Verilog, xschem, Yosys, Magic, Netgen,
+KLayout, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, tclsh
 with tcllib and the SKY130 kit under `$PDK_ROOT`.
 
 ## 4 Files
@@ -217,15 +219,18 @@ The sources are laid out as follows.
 | spice/nb_seq_cosim.spice   | Sequencer's gate netlist co-simulated in Icarus, for the whole-rail decks |
 | layout/nb_pump.tcl         | Magic script that draws the pump core from the kit's device generators |
 | rtl/                       | Sequencer RTL, its synthesis rules and the fixed-order top for co-simulation |
-| benches/                   | ngspice testbenches, one per block, three for the whole rail (rail, reenable, reset) and the sequencer's logic deck |
+| benches/                   | ngspice testbenches, one per block, three for the whole rail (rail, reenable, reset) and the sequencer's logic deck, and the sequencer's Icarus reset testbench |
 | tools/stress.tcl           | Device stress, junction bias and 1.8 V rail excursion from the netlists and a raw file |
 | tools/rail_bench.tcl       | Rail bench: rail deck, stress routine and logic deck at one corner, with the IP's totals |
 | tools/synth_seq.tcl        | Yosys synthesis of the sequencer |
 | tools/gate_spice.tcl       | Gate netlist to SPICE subcircuit |
+| tools/flow.tcl             | Stock OpenROAD flow of the sequencer, and the flow bench's figures from its reports |
+| tools/seq_reset.tcl        | Sequencer reset test in Icarus on the flow's final netlist |
+| flow/                      | Sequencer's flow configuration, SDC and per-corner slack report |
 | tools/layout_png.py        | Picture of the pump core layout (doc/nb_pump_layout.png) |
 | tools/crossed.tcl          | Crossed-corner sweep of the block testbenches |
 | tools/results_table.tcl    | Results table of every row at each corner, from a sign-off run |
-| tests/                     | tcltest cases of the stress routine and the rail bench, planted faults |
+| tests/                     | tcltest cases of the stress routine, the rail bench, the flow's figures and the reset test, planted faults |
 | tests/crossed/crossed.toml | Crossed corners over the sign-off configuration, kept out of CI |
 | signoff/                   | Sign-off configurations, locked limits and the pending list |
 | doc/                       | Design review, design notes, crossed-corner results and the layout picture |
