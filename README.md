@@ -196,6 +196,7 @@ layout, the sequencer's gate netlist and the save lists).
 |------------------------|--------------|
 | `make rail`            | Runs the rail testbench at the typical corner and prints its figures |
 | `make layout`          | Draws the pump core with Magic into build/layout/nb_pump.gds |
+| `make flow`            | Takes the sequencer through the stock OpenROAD flow into build/flow and prints its violations and slack |
 | `make test`            | Runs the stress routine's tests, prints signoff/pending and runs `signoff run` on every configuration |
 | `make results`         | Prints the two results tables below from the last whole sign-off run |
 | `make crossed`         | Runs each block testbench once at four crossed corners and writes doc/crossed_corners.txt (outside CI, about one hour of one core) |
@@ -206,9 +207,10 @@ layout, the sequencer's gate netlist and the save lists).
 The project needs the machine's `signoff` command, which is its sign-off. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands on signoff/pending with its reason.
-The other tools are ngspice, xschem, Yosys, Magic, Netgen, KLayout, Icarus
-Verilog, tclsh with tcllib and the SKY130 kit under `$PDK_ROOT`, and
-Verilator for the two model targets that name it.
+The other tools are ngspice, Icarus Verilog, xschem, Yosys, Magic, Netgen,
+KLayout, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, tclsh
+with tcllib and the SKY130 kit under `$PDK_ROOT`, and Verilator for the two
+model targets that name it.
 
 ## 4 Files
 
@@ -222,7 +224,7 @@ The sources are laid out as follows.
 | layout/nb_pump.tcl         | Magic script that draws the pump core from the kit's device generators |
 | rtl/                       | Sequencer RTL, its synthesis rules and the fixed-order top for co-simulation |
 | model/                     | Real-number SystemVerilog model of the rail, its corner parameters and its start-up testbench |
-| benches/                   | ngspice testbenches, one per block, three for the whole rail (rail, reenable, reset), the sequencer's logic deck and the model bench's three decks |
+| benches/                   | ngspice testbenches, one per block, three for the whole rail (rail, reenable, reset), the sequencer's logic deck, the model bench's three decks, and the sequencer's Icarus testbenches |
 | tools/stress.tcl           | Device stress, junction bias and 1.8 V rail excursion from the netlists and a raw file |
 | tools/decks.tcl            | Run decks composed from the sign-off header and cells, for the command benches |
 | tools/rail_bench.tcl       | Rail bench: rail deck, stress routine and logic deck at one corner, with the IP's totals |
@@ -230,10 +232,13 @@ The sources are laid out as follows.
 | tools/model_params.tcl     | Model parameters per corner from the model bench's runs |
 | tools/synth_seq.tcl        | Yosys synthesis of the sequencer |
 | tools/gate_spice.tcl       | Gate netlist to SPICE subcircuit |
+| tools/flow.tcl             | Stock OpenROAD flow of the sequencer, and the flow bench's figures from its reports |
+| tools/seq_reset.tcl        | Sequencer reset test in Icarus on the flow's final netlist |
+| flow/                      | Sequencer's flow configuration, SDC and per-corner slack report |
 | tools/layout_png.py        | Picture of the pump core layout (doc/nb_pump_layout.png) |
 | tools/crossed.tcl          | Crossed-corner sweep of the block testbenches |
 | tools/results_table.tcl    | Results table of every row at each corner, from a sign-off run |
-| tests/                     | tcltest cases of the stress routine, the deck procedures and the model parameters, planted faults |
+| tests/                     | tcltest cases of the stress routine, the deck procedures, the rail bench, the model parameters, the flow's figures, the sequencer bench and the reset test, planted faults |
 | tests/crossed/crossed.toml | Crossed corners over the sign-off configuration, kept out of CI |
 | signoff/                   | Sign-off configurations, locked limits and the pending list |
 | doc/                       | Design review, design notes, crossed-corner results and the layout picture |
