@@ -125,7 +125,11 @@ datasheet:
 plots:
 	$(TCLSH) tools/plots.tcl -spec $(SPEC) -run "$(RUN)" -out doc
 
-test: all test-stress
+# The builds run side by side, because the flow and the layout each hold one
+# core for a minute or more.
+test:
+	$(MAKE) --no-print-directory -j 4 all
+	$(MAKE) --no-print-directory test-stress
 	$(MAKE) --no-print-directory pending
 	$(MAKE) --no-print-directory signoff
 

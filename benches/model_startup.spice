@@ -36,9 +36,10 @@ vmark_en mark_en   0         {ten}
 * --------------------------------------------------------------- rail
 xnb      vdd vss clk rst_n en vref pdis vout ready nest_boost
 
-* The run ends at the stop below, or 15 us after EN at the latest.
+* The run ends at the stop below, or 40 us after EN at the latest, so that a
+* start-up past the 15 us row is still measured.
 .options klu method=gear
-.tran 10n {ten+15u} 0 2n
+.tran 10n {ten+40u} 0 2n
 .save v(vout) v(mark_en)
 
 .control

@@ -17,7 +17,7 @@ module nb_rail_startup_tb;
 
     localparam real T_RESET  = 202.5;  // ns
     localparam real T_ENABLE = 5002.5; // ns
-    localparam real LIMIT    = 15.0e3; // ns after EN
+    localparam real LIMIT    = 100.0e3; // ns after EN, past the 15 us row
     localparam real TARGET   = 5.76;   // V
 
     real  vdd   = `NB_RAIL_VDD;
