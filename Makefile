@@ -126,9 +126,10 @@ plots:
 	$(TCLSH) tools/plots.tcl -spec $(SPEC) -run "$(RUN)" -out doc
 
 # The builds run side by side, because the flow and the layout each hold one
-# core for a minute or more.
+# core for a minute or more. The model's Verilator build shows that it runs
+# there as well as in Icarus, where the sign-off runs it.
 test:
-	$(MAKE) --no-print-directory -j 4 all
+	$(MAKE) --no-print-directory -j 4 all model-lint model-verilator
 	$(MAKE) --no-print-directory test-stress
 	$(MAKE) --no-print-directory pending
 	$(MAKE) --no-print-directory signoff

@@ -203,7 +203,59 @@ interpolates it.
 8 Rail model
 ============
 
-@MODEL@
+The rail model (model/nb_rail_model.sv) is real-number SystemVerilog for a
+chip's own simulations, and runs in Icarus Verilog and in Verilator. It has
+the IP's ports, with VDD, VREF and VOUT as real values, and one more real
+input, ILOAD, the current that the chip draws from VOUT in amperes. The
+sequencer's own RTL sits inside it, so READY and every internal command
+follow the silicon's logic cycle for cycle.
+
+The table below lists the model's parameters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - CORNER
+     - "tt"
+     - Corner of the parameter set: "tt", "ss_cold" or "ff_hot"
+   * - C_LOAD
+     - 50e-12
+     - Capacitance on VOUT outside the IP, in farads
+
+VOUT obeys (C_LOAD + C_stage) dVOUT/dt = I_pump(VOUT) - ILOAD - I_div -
+I_switch. While the comparator output and the sequencer's pump clock both
+run, each phase moves the pump's load-line current I_pump(VOUT) over half
+a clock period into VOUT, interpolated straight between the levels
+measured with VOUT held. The divider draws VOUT / R_div while it is on,
+and the output switch draws (VOUT - VDD) / R_switch while PRE_O is high,
+so VOUT relaxes to VDD on exit. The comparator switches at its two trip
+points, which scale with VREF, after its own rise and fall delays. C_stage
+is the charge that the inner stage nodes take as VOUT rises, measured in
+the same runs.
+
+Each corner's parameters come from the model bench, which simulates the
+pump core (extracted), the divider and comparator and the output switch,
+and they are written to model/nb_rail_params.svh by tools/model_params.tcl.
+The bench also runs the whole rail from standby to 5.76 V in transistors,
+with the sequencer co-simulated, and the model's start-up time against it
+is the row model_startup of section 5.
+
+A chip testbench compiles the model with the sequencer's RTL, for example::
+
+   iverilog -g2012 -I model -o chip.vvp model/nb_rail_model.sv \
+       rtl/nb_seq.sv rtl/nb_clock_gate.sv chip_tb.sv
+   verilator --binary --timing -Imodel model/nb_rail_model.sv \
+       rtl/nb_seq.sv rtl/nb_clock_gate.sv chip_tb.sv
+
+Icarus 13 takes CORNER only as a literal string in the instance, not as a
+parameter handed down from the instantiating module. The model gives no
+supply current, no device stress, no ripple finer than one charge packet
+and no noise, and it does not model PDIS: a start after a conventional exit
+begins from charged stage outputs in silicon and reads slower in the
+model.
 
 9 Sequencer
 ===========
@@ -217,7 +269,13 @@ routes it with slow and fast corners and a 5% derate. The rows
 sequencer_bench, sequencer_periods, sequencer_reset and flow_* of section 5
 give the results.
 
-@FLOW@
+The flow's final netlist holds 69 cells, with buf_2 on every port and a
+clock tree of clkbuf_2, on a die of 2,725 um2 at 36% utilisation. The slow
+corner is sky130_fd_sc_hd at ss, 1.60 V and -40 C, and the fast corner at
+ff, 1.95 V and -40 C, both with a 5% derate and 0.1 ns of hold margin at
+10 MHz. EN, PUMP and RST_N are asynchronous, so their paths are bounded to
+5 ns rather than timed against CLK, and every other output must settle
+within 10 ns of the clock edge.
 
 10 Layout
 =========

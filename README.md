@@ -187,18 +187,19 @@ reason, is on signoff/pending.
 
 ## 3 Use
 
-Four commands cover normal work, a fifth runs the block testbenches at
-crossed corners outside CI, and three more serve the rail model. Each one
-that simulates or draws builds what it needs first (xschem netlists, the
-layout, the sequencer's gate netlist and the save lists).
+The commands below cover normal work, the datasheet, the rail model and
+the crossed corners outside CI. Each one that simulates or draws builds
+what it needs first (xschem netlists, the layout, the sequencer's gate
+netlist and flow, and the save lists).
 
 | Command                | What it does |
 |------------------------|--------------|
 | `make rail`            | Runs the rail testbench at the typical corner and prints its figures |
 | `make layout`          | Draws the pump core with Magic into build/layout/nb_pump.gds |
 | `make flow`            | Takes the sequencer through the stock OpenROAD flow into build/flow and prints its violations and slack |
-| `make test`            | Runs the stress routine's tests, prints signoff/pending and runs `signoff run` on every configuration |
-| `make results`         | Prints the two results tables below from the last whole sign-off run |
+| `make test`            | Builds, runs the tcltest cases, prints signoff/pending and runs `signoff run` on every configuration |
+| `make datasheet`       | Writes doc/datasheet.rst and the tables of section 2 from a whole sign-off run (SPEC, RUN) |
+| `make plots`           | Draws the datasheet's curves with ngspice's gnuplot command from the same run (needs gnuplot-nox) |
 | `make crossed`         | Runs each block testbench once at four crossed corners and writes doc/crossed_corners.txt (outside CI, about one hour of one core) |
 | `make model-params`    | Writes model/nb_rail_params.svh from the model bench's runs at tt, ss_cold and ff_hot (MODEL_RUNS, by default the last whole sign-off's) |
 | `make model-lint`      | Lints the rail model and the sequencer's RTL with Verilator |
@@ -237,8 +238,10 @@ The sources are laid out as follows.
 | flow/                      | Sequencer's flow configuration, SDC and per-corner slack report |
 | tools/layout_png.py        | Picture of the pump core layout (doc/nb_pump_layout.png) |
 | tools/crossed.tcl          | Crossed-corner sweep of the block testbenches |
-| tools/results_table.tcl    | Results table of every row at each corner, from a sign-off run |
+| tools/seq_bench.tcl        | Sequencer bench: the model testbench on the RTL and on the gate netlist, and the reset test |
+| tools/datasheet.tcl        | Datasheet and README tables from a sign-off run |
+| tools/plots.tcl            | Datasheet curves from a sign-off run |
 | tests/                     | tcltest cases of the stress routine, the deck procedures, the rail bench, the model parameters, the flow's figures, the sequencer bench and the reset test, planted faults |
 | tests/crossed/crossed.toml | Crossed corners over the sign-off configuration, kept out of CI |
 | signoff/                   | Sign-off configurations, locked limits and the pending list |
-| doc/                       | Design review, design notes, crossed-corner results and the layout picture |
+| doc/                       | Datasheet and its template, design review, design notes, crossed-corner results, curves and the layout picture |
