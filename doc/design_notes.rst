@@ -1341,3 +1341,21 @@ Icarus 13 stops with "Unable to bind variable" when a module passes its own
 string parameter to the model's CORNER, and takes it only as a literal.
 The start-up testbench therefore gets its corner as a macro
 (NB_RAIL_CORNER). Verilator takes either form.
+
+8.4 Start-up runs ended at the row's limit
+------------------------------------------
+
+The model bench's transistor start-up deck ended 15 us after EN, and the
+model's start-up testbench stopped at the same time, so a pump too weak for
+the 15 us row stopped the bench with no figure rather than failing the row.
+With the pump capacitors drawn at half their area (a scratch copy of
+d54aa51 at ss_cold) the bench printed only "VOUT did not reach 5.76 V
+within 15.0 us". The deck now runs to 40 us after EN, ending at its stop
+once VOUT passes 5.8 V, and the testbench to 100 us, so that a start-up
+past the row is measured and fails it. At half area the model then did not
+reach 5.76 V within 100 us at ss_cold, where the pump's current at 5.76 V
+falls below the 10 uA load and the divider's current together, so the
+planted fault draws the pump capacitors at 60% of their area. There the
+model read 19.85 us against 18.47 us for the transistors at ss_cold (7.5%
+apart), which fails the 15 us row, and 6.40 us at ff_hot (scratch copies,
+`signoff sim signoff/nest_boost.toml model` at each corner).
