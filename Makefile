@@ -52,7 +52,7 @@ $(LAYOUT): layout/nb_pump.tcl
 	@grep '^nb_pump:' $(@D)/nb_pump.log
 
 # Every kit cell in a bench must be simulated from its extracted layout
-kit-cells: $(BUILD)/seq/nb_seq.spice
+kit-cells: $(BUILD)/seq/nb_seq_flow.spice
 	$(TCLSH) tools/kit_cells.tcl $(CONFIG) $< $(wildcard benches/*.spice)
 
 # ---------------------------------------------------------------------------

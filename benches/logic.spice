@@ -4,7 +4,8 @@
 * ---------------------------------------------------------------------------
 .param ten=4.12u toff=7.02u
 
-.include $ROOT/build/seq/nb_seq.spice
+* the flow's final netlist, port buffers and clock tree included
+.include $ROOT/build/seq/nb_seq_flow.spice
 
 * --------------------------------------------------------------- supplies
 vsupply  vdd_src   0         {vdd}

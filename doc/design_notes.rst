@@ -296,6 +296,51 @@ in place (ten clkbuf_2). The same first run buffered all nine signal ports
 with clkdlybuf4s15_1, a delay cell. The ports now get buf_2, the buffer
 that tools/synth_seq.tcl places on its ports.
 
+4.8 Logic deck on the flow's netlist
+------------------------------------
+
+The logic deck now runs the flow's final netlist, converted by
+tools/gate_spice.tcl, in place of the Yosys netlist. It has 69 cells and
+854 transistors against 48 cells and 704, because of the nine port buffers
+and the six clkbuf_2 of the clock tree. The whole-rail decks still
+co-simulate the Yosys netlist. The rail bench gave the figures below at tt,
+one run on each netlist, and each logic deck was run again alone on one
+core for its CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rail bench at tt
+     - Yosys netlist
+     - Flow's netlist
+   * - idd_logic_ua
+     - 1.1919
+     - 2.1350
+   * - istandby_logic_ua
+     - 0.15745
+     - 0.15815
+   * - logic_errors
+     - 0
+     - 0
+   * - idd_ua (IP)
+     - 92.374
+     - 93.317
+   * - efficiency_pct
+     - 36.129
+     - 35.764
+   * - edge_rise_pre_n_ns
+     - 1.152
+     - 0.568
+   * - Logic deck CPU (s)
+     - 52.5
+     - 63.2
+
+The clock tree and the port buffers switch at 10 MHz while the rail
+regulates, so the logic's supply current rose by 0.94 uA and stays within
+its 5 uA share. Standby moved by 0.7 nA, since the tree stops with the
+clock gate ahead of it. The port buffers sharpen the outputs' edges into
+the rail's loads.
+
 5 Pump core
 ===========
 

@@ -187,10 +187,10 @@ reason, is on signoff/pending.
 
 ## 3 Use
 
-Four commands cover normal work, and a fifth runs the block testbenches at
+Five commands cover normal work, and a sixth runs the block testbenches at
 crossed corners outside CI. Each one that simulates or draws builds what it
-needs first (xschem netlists, the layout, the sequencer's gate netlist and
-the save lists).
+needs first (xschem netlists, the layout, the sequencer's gate netlists and
+flow, and the save lists).
 
 | Command        | What it does |
 |----------------|--------------|
