@@ -30,7 +30,7 @@ proc flow::read_text {path} {
 # ---------------------------------------------------------------------------
 # The flow starts from an empty folder every time, because its own make
 # rules follow the stage results and not the RTL, SDC or configuration.
-# One thread keeps the detailed router's result the same from run to run.
+# It runs on one thread, and two runs gave the same final netlist.
 proc flow::run {} {
     variable work
     variable config
