@@ -9,11 +9,12 @@
 
 .subckt nb_seq VDD VSS CLK RST_N EN PUMP PCLK PRE_N PRE_O DIV_EN CMP_EN READY
 
-* Input pins of the kit cells, from the typical Liberty
+* Input pins of the flow's final netlist, from the typical Liberty: the
+* clock gate on CLK and a port buffer (buf_2) on each other input
 cin_clk    CLK    VSS  4.2f
-cin_rst_n  RST_N  VSS  57f
-cin_en     EN     VSS  5.1f
-cin_pump   PUMP   VSS  2.0f
+cin_rst_n  RST_N  VSS  1.7f
+cin_en     EN     VSS  1.7f
+cin_pump   PUMP   VSS  1.7f
 
 ain   [CLK RST_N EN PUMP] [clk_d rst_n_d en_d pump_d] nb_seq_in
 aseq  [clk_d rst_n_d en_d pump_d] [pclk_d pre_n_d pre_o_d div_en_d cmp_en_d ready_d] nb_seq_logic
@@ -27,13 +28,14 @@ aready  [ready_d]  [READY]  nb_seq_ready
 .model nb_seq_in    adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model nb_seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/nb_seq_gates.vvp"]
 
-* Output edges, 0 to 100%, from the kit cells' own 10 to 90% edges into the
-* rail's loads in the logic deck at tt (benches/logic.spice), over 0.8
-.model nb_seq_pclk   dac_bridge out_low=0 out_high={vdd} t_rise=0.27n t_fall=0.13n
-.model nb_seq_pre_n  dac_bridge out_low=0 out_high={vdd} t_rise=1.44n t_fall=0.58n
-.model nb_seq_pre_o  dac_bridge out_low=0 out_high={vdd} t_rise=1.61n t_fall=0.66n
+* Output edges, 0 to 100%, from the final netlist's own 10 to 90% edges
+* into the rail's loads in the logic deck at tt (benches/logic.spice), over
+* 0.8. A port buffer (buf_2) drives each output.
+.model nb_seq_pclk   dac_bridge out_low=0 out_high={vdd} t_rise=0.15n t_fall=0.09n
+.model nb_seq_pre_n  dac_bridge out_low=0 out_high={vdd} t_rise=0.71n t_fall=0.30n
+.model nb_seq_pre_o  dac_bridge out_low=0 out_high={vdd} t_rise=0.71n t_fall=0.31n
 .model nb_seq_div_en dac_bridge out_low=0 out_high={vdd} t_rise=0.43n t_fall=0.19n
-.model nb_seq_cmp_en dac_bridge out_low=0 out_high={vdd} t_rise=0.53n t_fall=0.23n
-.model nb_seq_ready  dac_bridge out_low=0 out_high={vdd} t_rise=0.52n t_fall=0.23n
+.model nb_seq_cmp_en dac_bridge out_low=0 out_high={vdd} t_rise=0.19n t_fall=0.11n
+.model nb_seq_ready  dac_bridge out_low=0 out_high={vdd} t_rise=0.22n t_fall=0.12n
 
 .ends nb_seq

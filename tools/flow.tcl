@@ -41,8 +41,14 @@ proc flow::run {} {
     }
     file delete -force $work
     file mkdir $work
+
+    # A parallel make above would hand its job slots down, and the stock
+    # flow's rules race on its own intermediate files when run in parallel.
+    foreach name {MAKEFLAGS MFLAGS MAKELEVEL} {
+        unset -nocomplain ::env($name)
+    }
     if {[catch {
-        exec make -C $::env(FLOW_HOME) DESIGN_CONFIG=$config WORK_HOME=$work \
+        exec make -j 1 -C $::env(FLOW_HOME) DESIGN_CONFIG=$config WORK_HOME=$work \
             NUM_CORES=1 finish >@ stdout 2>@ stderr
     } message]} {
         error "stock flow failed: $message"
