@@ -22,11 +22,11 @@ proc image {name args} {
 # ---------------------------------------------------------------------------
 
 test figures-1 {numbers are read, other values and indented lines left} -body {
-    seq::figures "errors = 0\nperiods = 1000\nname = text\n  resets = 4\n" {errors periods} test
+    deck::figures "errors = 0\nperiods = 1000\nname = text\n  resets = 4\n" {errors periods} test
 } -result {errors 0 periods 1000}
 
 test figures-2 {an expected figure left out fails} -body {
-    seq::figures "errors = 0\n" {errors periods} "the test run"
+    deck::figures "errors = 0\n" {errors periods} "the test run"
 } -returnCodes error -result {the test run printed no periods}
 
 # ---------------------------------------------------------------------------

@@ -111,6 +111,11 @@ proc deck::simulate {deck expected} {
         set first [expr {[llength $problems] ? [lindex $problems 0] : $message}]
         error "ngspice failed on [file tail $deck]: [string trim $first] (see $log)"
     }
+    return [deck::figures $text $expected "[file tail $deck] (see $log)"]
+}
+
+# Figures printed as "name = number", failing on any expected one left out.
+proc deck::figures {text expected source} {
     set figures [dict create]
     foreach {- name value} [regexp -all -inline -line {^(\w+)\s+=\s+(\S+)\s*$} $text] {
         if {[string is double -strict $value]} {
@@ -119,7 +124,7 @@ proc deck::simulate {deck expected} {
     }
     foreach name $expected {
         if {![dict exists $figures $name]} {
-            error "[file tail $deck] printed no $name (see $log)"
+            error "$source printed no $name"
         }
     }
     return $figures

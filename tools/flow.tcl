@@ -6,6 +6,7 @@
 #        tclsh tools/flow.tcl -report  print the flow's figures
 
 package require json
+source [file join [file dirname [file normalize [info script]]] decks.tcl]
 
 namespace eval flow {
     variable root    [file dirname [file dirname [file normalize [info script]]]]
@@ -13,16 +14,6 @@ namespace eval flow {
     variable config  [file join $root flow config.mk]
     variable variant sky130hd/nb_seq/base
     variable corners {slow fast}
-}
-
-proc flow::read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # ---------------------------------------------------------------------------
@@ -80,7 +71,7 @@ proc flow::figures {route_file slack_file} {
     variable corners
 
     # route metrics
-    if {[catch {json::json2dict [flow::read_text $route_file]} route]} {
+    if {[catch {json::json2dict [deck::read_text $route_file]} route]} {
         error "unreadable $route_file: $route"
     }
     set drc     [flow::count $route detailedroute__route__drc_errors $route_file]
@@ -89,7 +80,7 @@ proc flow::figures {route_file slack_file} {
 
     # slack at each corner
     array set slack {}
-    foreach line [split [flow::read_text $slack_file] \n] {
+    foreach line [split [deck::read_text $slack_file] \n] {
         if {[string trim $line] eq "" || [string match "#*" $line]} {
             continue
         }

@@ -6,6 +6,8 @@
 # Run by signoff as the command of the seq bench, from the project's root,
 # with SIGNOFF_DIR set.
 
+source [file join [file dirname [file normalize [info script]]] decks.tcl]
+
 namespace eval seq {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -28,38 +30,12 @@ namespace eval seq {
     variable shown_failures 20
 }
 
-proc seq::read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc seq::require {paths} {
     foreach path $paths {
         if {![file readable $path]} {
             error "$path is missing"
         }
     }
-}
-
-# Figures printed as "name = number", failing on any expected one left out.
-proc seq::figures {text expected source} {
-    set figures [dict create]
-    foreach {- name value} [regexp -all -inline -line {^(\w+)\s+=\s+(\S+)\s*$} $text] {
-        if {[string is double -strict $value]} {
-            dict set figures $name $value
-        }
-    }
-    foreach name $expected {
-        if {![dict exists $figures $name]} {
-            error "$source printed no $name"
-        }
-    }
-    return $figures
 }
 
 # ---------------------------------------------------------------------------
@@ -98,7 +74,7 @@ proc seq::compile {image folder} {
         exec iverilog -g2012 {*}$defines -I [file join $root model] -s seq_tb -o $output {*}$sources >& $log
     } message]
     if {$status || ![file exists $output]} {
-        error "iverilog failed on the $image image: [string trim [seq::read_text $log]]"
+        error "iverilog failed on the $image image: [string trim [deck::read_text $log]]"
     }
     return $output
 }
@@ -111,7 +87,7 @@ proc seq::simulate {image vvp seed} {
     set status [catch {
         exec vvp -n $vvp +seed=$seed +periods=$period_count +sweep >& $log
     } message]
-    set text [seq::read_text $log]
+    set text [deck::read_text $log]
     if {$status} {
         error "vvp failed on the $image image: $message (see $log)"
     }
@@ -125,7 +101,7 @@ proc seq::simulate {image vvp seed} {
     if {[llength $failures] > $shown_failures} {
         puts "$image: [expr {[llength $failures] - $shown_failures}] more failures in $log"
     }
-    set figures [seq::figures $text $run_figures "the $image run"]
+    set figures [deck::figures $text $run_figures "the $image run"]
     if {[llength $failures] != [dict get $figures errors]} {
         error "the $image run printed [llength $failures] failures and errors = [dict get $figures errors]"
     }
@@ -144,11 +120,11 @@ proc seq::reset_test {folder} {
     file mkdir $work
     set log [file join $folder seq_reset.log]
     set status [catch {exec [info nameofexecutable] $script $work >& $log} message]
-    set text [seq::read_text $log]
+    set text [deck::read_text $log]
     if {$status} {
         error "[file tail $script] failed: $message (see $log)"
     }
-    return [dict get [seq::figures $text {unknown_outputs} [file tail $script]] unknown_outputs]
+    return [dict get [deck::figures $text {unknown_outputs} [file tail $script]] unknown_outputs]
 }
 
 # ---------------------------------------------------------------------------
