@@ -1218,6 +1218,20 @@ the pump bench and 15% of the stage bench but moved their exit distances of
 about 1 uV by 7%, and the comparator ran slower with it, so neither bench
 takes it.
 
+6.11 Bridges from the netlist that ships
+----------------------------------------
+
+The logic deck now runs the flow's final netlist, whose port buffers (buf_2)
+and clock tree switch the outputs about twice as fast as the Yosys cells
+did, while the whole-rail decks' bridges still took their edges from the
+Yosys netlist (PRE_N rose in 1.44 ns against 0.71 ns). The bridges and the
+input loads now come from the final netlist's logic deck at tt. On scratch
+copies of beaf3a5 at ff_hot, where the faster edges matter most, the rail
+read VOUT, ripple, settling and stress within 0.2% of the sign-off of
+be54ea1, 0.2456 V of excursion against 0.2453 V and no logic error. The
+re-enable and reset benches read 0.2465 V of excursion against 0.2463 V,
+and the reset bench's stress fell from 4.30 to 4.17 V.
+
 7 Crossed corners
 =================
 
