@@ -118,7 +118,7 @@ section 5.
 --------------
 
 The comparator gates the pump clock asynchronously between its two trip
-points, 5 mV apart at the tap. VOUT rises by one charge packet per
+points, about 5 mV apart at the tap. VOUT rises by one charge packet per
 half-period while the clock runs and falls with the load and the divider's
 2 uA while it is stopped. The loop has no linear amplifier, so its ripple
 stands for its stability.

@@ -83,7 +83,7 @@ GP1 into its 2.2 pF. A 0.42/3 um PMOS gave 0.13 ns. A 0.42/4 um PMOS with a
 at tt, 2.57 ns at ss_cold and 0.85 ns at ff_hot.
 
 2.5 Feedback nodes driven past the rails
----------------------------------------
+----------------------------------------
 
 The L = 4 um feedback inverters of 2.1 coupled their own outputs through
 their gate-drain capacitance, so fb1 and fb2 swung to 2.55 V and -0.86 V
@@ -114,7 +114,7 @@ loads with a 0.1 uA sink steered by OUT onto the winning side gave 5.1 mV and
 25 ns.
 
 3.2 Sink and NOR nodes above VDD at enable and disable
------------------------------------------------------
+------------------------------------------------------
 
 The node hyst joins the 0.42/9 sink M11 to the steering switches M12 and
 M13 and carried only about 1 fF. In standby M13 held it a threshold below
@@ -404,7 +404,7 @@ the exit.
 ------------------------
 
 At the end of each transfer a pump PMOS sees only V(k) - V(k-1), about
-1.05 V, against |Vtp| of 1.0 to 1.2 V. At 40 uA the tt pump collapsed to
+1.05 V, against \|Vtp\| of 1.0 to 1.2 V. At 40 uA the tt pump collapsed to
 2.5 V and start-up took 8 us. MP1 and MP2 became 3 x 10/0.5, which brought
 start-up to 5.76 V down to 7.0 us after enable at tt (scratch deck with a
 behavioural clock gate). At ss_cold the same deck took 15.3 us, so start-up
@@ -417,7 +417,7 @@ VIN is the likely cure.
 The pump bench of the first cut, with VOUT held by a DC source and ideal
 phases, gave 22.3, 21.9, 20.4 and 14.8 uA at 4.0, 5.0, 6.0 and 6.5 V at
 ss_cold, because each pump PMOS took its gate from the opposite node of its
-own stage and stopped once its node had fallen to V(k-1) + |Vtp|. Four
+own stage and stopped once its node had fallen to V(k-1) + \|Vtp\|. Four
 attempts followed, each on a scratch deck of nb_pump with ideal phases and
 VOUT forced.
 
@@ -1231,6 +1231,66 @@ read VOUT, ripple, settling and stress within 0.2% of the sign-off of
 be54ea1, 0.2456 V of excursion against 0.2453 V and no logic error. The
 re-enable and reset benches read 0.2465 V of excursion against 0.2463 V,
 and the reset bench's stress fell from 4.30 to 4.17 V.
+
+6.12 Length of the whole sign-off with the model and the sequencer
+-------------------------------------------------------------------
+
+The whole `make test` of 54916eb on a clean clone took 24.6 minutes (1473 s)
+on eight cores here, with nothing beside it. The builds (xschem, Magic,
+extraction, synthesis and the stock flow) run side by side with `make -j 4`
+and took about a minute and a half. The rail bench runs its logic deck at
+each corner itself and not again for the four mismatch samples, the 30 uA
+load or PDIS high, whose rows read none of its figures, which leaves three
+of the eleven rail runs with it. The table below gives each bench's runs in
+that sign-off (wall time from the run's first file to its last, one run a
+core). The same decks ran two to three times faster than in the sign-off of
+be54ea1 (6.10), and a scratch rail run at tt earlier on the same day took
+about 12 minutes with other work beside it, so the machine's speed, not the
+decks, accounts for most of that.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Wall time each (min)
+     - Total (core-min)
+   * - rail (rail deck, stress routine, logic deck at the three corners)
+     - 11
+     - 3.8 to 7.1
+     - 54
+   * - pump
+     - 3
+     - 5.0 to 5.1
+     - 15
+   * - model (load line, comparator, transistor start-up, model)
+     - 3
+     - 3.4 to 4.1
+     - 11
+   * - stage
+     - 3
+     - 3.4 to 3.5
+     - 10
+   * - reenable
+     - 3
+     - 2.6 to 3.5
+     - 9
+   * - reset
+     - 3
+     - 1.4 to 1.9
+     - 5
+   * - comparator (30 mismatch samples among them)
+     - 33
+     - 0.3
+     - 10
+   * - clkgen, divider, seq, flow
+     - 8
+     - 0.4 or less
+     - 2
+
+The three planted faults of signoff/nest_boost.toml took 498 s after the
+rows, most of it the model bench at the three corners with the smaller pump
+capacitors, whose transistor start-up at ss_cold runs to 19 us.
 
 7 Crossed corners
 =================

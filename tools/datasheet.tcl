@@ -27,9 +27,9 @@ namespace eval results {
         standby_stage_excess "Stage excess in standby (mV)"
     }
 
-    # benches whose figures come from no transistor netlist
+    # benches whose figures come from no transistor netlist alone
     variable sources {
-        model "model against transistors"
+        model "model against extracted core"
         seq   "logic simulation"
         flow  "OpenROAD flow"
     }
@@ -133,19 +133,66 @@ proc results::cell {entry values corner} {
     return [worst $entry $numbers]
 }
 
+# Blocks that the configuration simulates from their layout
+proc results::drawn {config} {
+    set cells {}
+    foreach block [lrange [split [string map [list {[[cell]]} "\x01"] [fileutil::cat $config]] "\x01"] 1 end] {
+        set block [lindex [split [string map [list "\n\[" "\x02"] $block] "\x02"] 0]
+        if {[regexp {(?n)^name\s*=\s*"([^"]+)"} $block -> name] && [regexp {(?n)^layout\s*=} $block]} {
+            lappend cells $name
+        }
+    }
+    return $cells
+}
+
+# A deck's text with the project's own includes read in
+proc results::deck_text {path {depth 0}} {
+    if {$depth > 10} {
+        error "includes nested deeper than 10 files at $path"
+    }
+    set text [fileutil::cat $path]
+    foreach {- target} [regexp -all -inline -line -nocase {^\s*\.inc(?:lude)?\s+\$ROOT/(\S+)} $text] {
+        append text "\n" [deck_text $target [expr {$depth + 1}]]
+    }
+    return $text
+}
+
+# Whether a bench simulates a drawn block: its command lists the cell, or
+# its deck instantiates it.
+proc results::holds_drawn {config bench} {
+    set text [fileutil::cat $config]
+    foreach block [lrange [split [string map [list {[[bench]]} "\x01"] $text] "\x01"] 1 end] {
+        set block [lindex [split [string map [list "\n\[\[" "\x02"] $block] "\x02"] 0]
+        if {![regexp {(?n)^name\s*=\s*"([^"]+)"} $block -> name] || $name ne $bench} {
+            continue
+        }
+        set listed ""
+        regexp {(?s)\ncell\s*=\s*\[([^\]]*)\]} "\n$block" -> listed
+        set deck ""
+        if {[regexp {(?n)^deck\s*=\s*"([^"]+)"} $block -> path]} {
+            set deck [deck_text $path]
+        }
+        foreach cell [drawn $config] {
+            if {[string first "\"$cell\"" $listed] >= 0 || [regexp "\\m$cell\\M" $deck]} {
+                return 1
+            }
+        }
+        return 0
+    }
+    error "no bench named $bench in $config"
+}
+
 # What the row's figure was simulated on
-proc results::source {entry values} {
+proc results::source {entry config} {
     variable sources
     set bench [lindex [split [dict get $entry figure] .] 0]
     if {[dict exists $sources $bench]} {
         return [dict get $sources $bench]
     }
-    set netlists {}
-    foreach {where pair} [dict get $values [dict get $entry name]] {
-        set netlist [lindex $pair 1]
-        if {$netlist ne "" && $netlist ni $netlists} { lappend netlists $netlist }
+    if {[holds_drawn $config $bench]} {
+        return "extracted core, schematic blocks"
     }
-    return [join [lsort $netlists] ", "]
+    return "schematic"
 }
 
 # ---------------------------------------------------------------------------
@@ -160,14 +207,14 @@ proc results::table {name config values} {
         if {[dict get $entry locked]} { lappend locked $entry } else { lappend own $entry }
     }
     switch -- $name {
-        spec    { return [rows_table $locked $values] }
-        project { return [rows_table $own $values] }
+        spec    { return [rows_table $locked $values $config] }
+        project { return [rows_table $own $values $config] }
         exits   { return [exits_table $entries $values] }
         default { error "no table named $name" }
     }
 }
 
-proc results::rows_table {entries values} {
+proc results::rows_table {entries values config} {
     variable corners
     set lines {}
     foreach entry $entries {
@@ -181,7 +228,7 @@ proc results::rows_table {entries values} {
         foreach corner $corners {
             lappend cells [cell $entry $values $corner]
         }
-        lappend cells [source $entry $values]
+        lappend cells [source $entry $config]
         lappend lines $cells
     }
     return [list [concat {Row Figure Limit} $corners Source] $lines]

@@ -60,6 +60,17 @@ proc plots::vdd {folder} {
     return $vdd
 }
 
+# A row's value at one corner in the run's values.csv
+proc plots::value {spec row corner} {
+    foreach line [split [fileutil::cat [require [file join $spec values.csv]]] "\n"] {
+        set fields [split $line ,]
+        if {[lindex $fields 0] eq $row && [lindex [split [lindex $fields 1]] 0] eq $corner} {
+            return [lindex $fields 2]
+        }
+    }
+    error "no value of $row at $corner in [file join $spec values.csv]"
+}
+
 # ---------------------------------------------------------------------------
 # Control script
 # ---------------------------------------------------------------------------
@@ -69,6 +80,8 @@ proc plots::script {spec run out} {
     variable levels
     set lines [list "* datasheet curves" ".control" "set gnuplot_terminal=png/quit" "set xbrushwidth=2"]
 
+    # Each curve is interpolated onto one even time scale, because a plot
+    # holds one scale and every run has its own time points.
     # start-up and exit at each corner
     set index 0
     set traces {}
@@ -77,30 +90,37 @@ proc plots::script {spec run out} {
         lappend lines "load $raw"
         set plot($corner) [incr index]
     }
-    lappend lines "setplot new"
+    lappend lines "setplot new" "let time = vector(2501) * 20n" "setscale time"
     foreach corner $corners {
-        lappend lines "let t_$corner = tran$plot($corner).time * 1e6" \
-                      "let $corner = tran$plot($corner).v(vout)"
-        lappend traces "$corner vs t_$corner"
+        lappend lines "let $corner = interpolate(tran$plot($corner).v(vout))"
+        lappend traces $corner
     }
+    lappend lines "let time_us = time * 1e6" "setscale time_us"
     lappend lines "gnuplot [file join $out rail_startup_exit] [join $traces] ylimit 0 7 xlabel 'Time (us)' ylabel 'VOUT (V)' title 'Rail bench, EN at 5 us and 40 us, 10 uA and 50 pF ($run)'"
 
     # both exits at the typical corner
-    set raw [require [file join $spec rail tt_pdis_1.0 rail.raw]]
+    # signoff names the folder tt_pdis_1 in a whole run, tt_pdis_1.0 in a single one
+    set folders [glob -nocomplain -type d [file join $spec rail tt_pdis_1*]]
+    if {[llength $folders] != 1} {
+        error "no single PDIS-high run at tt in [file join $spec rail]"
+    }
+    set raw [require [file join [lindex $folders 0] rail.raw]]
     lappend lines "load $raw"
     set conventional [incr index]
     set traces {}
-    lappend lines "setplot new"
+    lappend lines "setplot new" "let time = 39.5u + vector(1301) * 5n" "setscale time"
     foreach {name number} [list proposed $plot(tt) pdis_high $conventional] {
-        lappend lines "let t_$name = tran$number.time * 1e6"
         foreach node {v1 v2 v3} {
-            lappend lines "let ${node}_$name = tran$number.v(xnb.xpump.$node)"
-            lappend traces "${node}_$name vs t_$name"
+            lappend lines "let ${node}_$name = interpolate(tran$number.v(xnb.xpump.$node))"
+            lappend traces ${node}_$name
         }
-        lappend lines "let vout_$name = tran$number.v(vout)"
-        lappend traces "vout_$name vs t_$name"
+        lappend lines "let vout_$name = interpolate(tran$number.v(vout))"
+        lappend traces vout_$name
     }
-    lappend lines "gnuplot [file join $out rail_exits] [join $traces] xlimit 39.5 46 xlabel 'Time (us)' ylabel 'Stage outputs and VOUT (V)' title 'Exit at tt, proposed and with PDIS high ($run)'"
+    lappend lines "let time_us = time * 1e6" "setscale time_us"
+    set proposed [value $spec stress_exit_chain tt]
+    set pdis_high [value $spec stress_exit_chain_conventional tt]
+    lappend lines "gnuplot [file join $out rail_exits] [join $traces] xlabel 'Time (us)' ylabel 'Stage outputs and VOUT (V)' title 'Exit at tt, stage stress [format %.2f $proposed] V proposed, [format %.2f $pdis_high] V with PDIS high ($run)'"
 
     # pump load line
     set traces {}
