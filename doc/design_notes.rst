@@ -341,6 +341,16 @@ its 5 uA share. Standby moved by 0.7 nA, since the tree stops with the
 clock gate ahead of it. The port buffers sharpen the outputs' edges into
 the rail's loads.
 
+4.9 Stock flow under a parallel make
+------------------------------------
+
+With the builds run side by side (`make -j 2 all` on a copy of e3d2110),
+the stock flow stopped at its floorplan with "No rule to make target
+2_1_floorplan.sdc", because the parallel make above handed its job slots
+down and the flow's own rules raced on their intermediate files.
+tools/flow.tcl now clears MAKEFLAGS, MFLAGS and MAKELEVEL and runs the flow
+with -j 1. The next run gave the same slacks (3.0328 and 0.1716 ns).
+
 5 Pump core
 ===========
 
