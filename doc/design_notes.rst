@@ -344,7 +344,7 @@ the rail's loads.
 4.9 Stock flow under a parallel make
 ------------------------------------
 
-With the builds run side by side (`make -j 2 all` on a copy of e3d2110),
+With the builds run side by side (`make -j 2 all` at e3d2110),
 the stock flow stopped at its floorplan with "No rule to make target
 2_1_floorplan.sdc", because the parallel make above handed its job slots
 down and the flow's own rules raced on their intermediate files.
