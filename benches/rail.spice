@@ -120,6 +120,20 @@ let rises  = up[1,points-1] * (1 - up[0,points-2]) * window[1,points-1]
 let bursts = mean(rises)*length(rises)
 echo "pump_bursts = $&bursts"
 
+* --------------------------------------------------------------- both phases high
+* The lower phase stands above VDD/2 only while both do. Its crossings are
+* interpolated between time points and the time is summed over the run.
+let both    = (v(xnb.ph1) + v(xnb.ph2) - abs(v(xnb.ph1) - v(xnb.ph2)))/2
+let low_end = both[0,points-2]
+let top_end = both[1,points-1]
+let t_start = time[0,points-2]
+let span    = top_end - low_end + (top_end eq low_end)
+let crossed = t_start + (half - low_end)*(time[1,points-1] - t_start)/span
+let both_up = (low_end le half)*(top_end gt half)
+let both_dn = (low_end gt half)*(top_end le half)
+let overlap = (mean(both_dn*crossed) - mean(both_up*crossed))*(points - 1)*1e9
+echo "phase_overlap_ns = $&overlap"
+
 * --------------------------------------------------------------- stage precharge commands while enabled
 * CLOSE closes every stage's exit switches, so it must stay low from the
 * first crossing of 5.76 V until EN falls.

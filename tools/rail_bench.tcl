@@ -15,7 +15,7 @@ namespace eval rail {
     variable rail_figures {
         vout_mean_v ripple_mv t_settle_us t_discharge_us idd_analog_ua
         istandby_analog_ua power_in_analog_uw power_out_uw pump_bursts
-        close_rises pump_standby_rail_v standby_stage_excess_mv
+        close_rises pump_standby_rail_v standby_stage_excess_mv phase_overlap_ns
         t_off_us t_standby_us t_standby_end_us
     }
     variable logic_figures {idd_logic_ua istandby_logic_ua logic_errors}
