@@ -121,7 +121,9 @@ The comparator gates the pump clock asynchronously between its two trip
 points, about 5 mV apart at the tap. VOUT rises by one charge packet per
 half-period while the clock runs and falls with the load and the divider's
 2 uA while it is stopped. The loop has no linear amplifier, so its ripple
-stands for its stability.
+stands for its stability. A phase that has started always reaches full
+height before it ends, and the other phase waits for it to fall, so a
+comparator edge close to a clock edge never makes the two phases overlap.
 
 4.3 Disable and standby
 -----------------------

@@ -100,6 +100,76 @@ corners every node of the block stays within 0.19 V of its rails in the
 clock driver bench, with nonoverlap_ns from 2.41 to 4.15 ns and gp_lead_ns
 from 1.80 to 2.24 ns.
 
+2.6 Phases overlapping after a late PUMP rise
+---------------------------------------------
+
+PUMP gates the phase requests asynchronously, and each phase waited only for
+the other's feedback copy (fb1, fb2) to fall. When PUMP rose while PCLK was
+high and less than about 2 ns before its fall, start1 rose and was
+withdrawn by the PCLK fall within a nanosecond or two. PH1 was then a runt
+that lifted fb1 by a few hundred millivolts at most, and start2 rose while
+PH1 was still high. The clock driver bench now sweeps PUMP from 3 ns before
+to 3 ns after both PCLK edges, in 50 ps steps from 1 ns before to 0.1 ns
+after, with the step held to 50 ps. On the first clock driver its shortest
+handoff at 10% of VDD was -0.90, -0.91 and -1.05 ns (tt, ss_cold, ff_hot),
+set by PUMP rising 1.6 to 1.7 ns before the PCLK fall, and both phases
+stood together at up to 0.77, 0.62 and 0.94 V (nonoverlap_ns and
+both_peak_v, `signoff sim` of the bench with the first clock driver).
+
+A started phase is now held until its own feedback copy is high. start1
+clears on req1 falling only through an NMOS on fb1, or through one on its
+own inverse while it is already low, and the weak keeper Mk1 (0.42/1 um)
+holds it high meanwhile. start1 and start2 also hold each other off
+directly, through a third series PMOS and a parallel NMOS. Every phase
+therefore reaches full height and raises its copy fully, and the other
+phase waits for that copy to fall, as in steady running.
+
+Three cuts of the new stacks failed on their inner nodes:
+
+1. With the req1 NMOS above the fb1 and inverse NMOS, their common node
+   floated at VSS when PUMP rose with PCLK high. Both gates above it fell
+   within a nanosecond, and the rail at ff_hot read the node 0.33 V below
+   VSS (excursion_v, over its 0.3 V row). With the req1 NMOS at the bottom
+   it still read 0.29 V.
+2. With the inverse NMOS tied to VSS as a keeper, start1 became a ratioed
+   node, and at ss_cold the three series PMOS lifted it to 0.5 V only, so
+   no phase ran (clock driver bench).
+3. With the req1 PMOS on top of its stack, a PUMP fall just after a PCLK
+   rise, while fb2 was still high, turned it off with its drain floating
+   at VDD, and the rail at ss_cold read that node 0.35 V above VDD. The
+   two-PMOS stack of the first clock driver has the same node.
+
+The req1 NMOS is now 0.42 um under a 3 um fb1 NMOS and a 0.42 um inverse
+NMOS, so the junction of the fb1 NMOS holds their common node, and the fb2
+PMOS is at the top of its stack, so the req1 PMOS turns off with its source
+at start1's low level. Over the sweep the shortest handoff is now 2.62, 4.69 and 1.68 ns,
+and both phases stay below 1 mV together. Against the first clock driver
+on the same bench, the phase and gate-phase edges moved by 0.002 ns or
+less, the gate-phase lag and lead grew by up to 0.14 ns, and the wake-up
+by up to 0.49 ns, to 3.40 ns at ss_cold, because start1 now rises through
+three series PMOS (`signoff sim` of the clock driver bench at each corner,
+with the capacitors of 2.7).
+
+2.7 Request stack node below VSS when PUMP falls on a PCLK edge
+---------------------------------------------------------------
+
+Each phase request is a NAND of the delayed PCLK and run_d, with the clock
+NMOS (3 um) above the run_d NMOS (0.42 um, 2.5). When PUMP fell within a
+fraction of a nanosecond of the PCLK edge that ends the request, both NMOS
+turned off together and their common node (g1_s1, g2_s1) took the channel
+charge of the 3 um device with nothing to drive it. The rail at ss_cold
+read g2_s1 0.45 V below VSS (excursion_v) once the clock driver of 2.6 had
+moved the comparator's timing onto that coincidence. A scratch deck at a
+20 ps step that drops PUMP within 0.4 ns of both PCLK edges gave 0.40 V
+below VSS at ss_cold and 0.32 V at ff_hot on the first clock driver as
+well. A 3 x 3 um MIM capacitor (about 20 fF) from each node to VSS now
+takes the charge. With the clock NMOS still 3 um, the rail at ff_hot then
+read req1_b 0.31 V above VDD where PCLK and PUMP rose within picoseconds of
+each other, where the scratch deck gives 0.15 to 0.17 V with or without
+the capacitor and on the first clock driver alike. The clock NMOS is now
+1 um, which the capacitor allows, and the deck reads the nodes 0.08 and
+0.07 V below VSS and req1_b and req2_b 0.12 V below VSS at most.
+
 3 Comparator
 ============
 
