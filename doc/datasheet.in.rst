@@ -74,8 +74,9 @@ The IP has the following ports.
 ======================
 
 Every figure is given at the three corners below, with VOUT loaded by 50 pF
-and a 10 uA sink, CLK at 10 MHz and VREF at 1.2 V. The 30 uA load is given
-at the typical corner only.
+and a 10 uA sink, CLK at 10 MHz and VREF at 1.2 V. The sink follows EN, so
+the standby current carries no load current. The 30 uA load is given at
+the typical corner only.
 
 .. list-table::
    :header-rows: 1
