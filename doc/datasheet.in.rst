@@ -172,7 +172,7 @@ that each exit leaves, and the highest stage output above VDD in standby.
 Both exits are set by the output switch across VOUT - VDD, so the proposed
 exit shows in the chain that it leaves. With the stage precharge every stage
 output returns to VDD with VOUT, while the conventional exit leaves the
-stage outputs 1.8 to 2.6 V above VDD in standby.
+stage outputs 1.9 to 2.6 V above VDD in standby.
 
 .. figure:: rail_exits.png
    :width: 90%

@@ -379,3 +379,26 @@ sequencer and integrates with the Gear rule.
      - Row t_settle: 5.01, 7.86 and 3.56 us at tt, ss_cold and ff_hot,
        met, so the window stays.
 
+
+5 Findings in use
+=================
+
+The table below gives a fault found in the built rail after its sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - U1
+     - PUMP rising just before a PCLK fall left a runt phase, which the
+       other phase overlapped.
+     - minor
+     - A started phase holds until its feedback copy is high (design note
+       2.6).
+     - Rows clkgen_nonoverlap, clkgen_overlap, rail_phase_overlap: met,
+       sign-off of bd72a91.

@@ -44,54 +44,52 @@ four stages alone, the standby state that each exit leaves, and the highest
 stage output above VDD in standby.
 
 <!-- results: exits -->
-From the sign-off of 54916eb.
+From the sign-off of bd72a91.
 
 | Corner | Exit (V), proposed | Exit (V), PDIS high | Exit, stages alone (V), proposed | Exit, stages alone (V), PDIS high | Standby (V), proposed | Standby (V), PDIS high | Stage excess in standby (mV), proposed | Stage excess in standby (mV), PDIS high |
 |------|------|------|------|------|------|------|------|------|
-| tt | 4.247 | 4.344 | 3.672 | 4.042 | 2.058 | 3.021 | -0.028 | 2269 |
-| ss_cold | 4.395 | 4.485 | 3.823 | 4.312 | 1.782 | 3.327 | 0 | 2587 |
-| ff_hot | 4.23 | 4.172 | 3.865 | 3.636 | 2.164 | 2.969 | -0.016 | 1815 |
+| tt | 4.247 | 4.344 | 3.672 | 4.044 | 2.058 | 3.029 | -0.028 | 2278 |
+| ss_cold | 4.401 | 4.489 | 3.824 | 4.313 | 1.783 | 3.321 | 0 | 2594 |
+| ff_hot | 4.237 | 4.205 | 3.886 | 4.016 | 2.164 | 2.918 | -0.016 | 1887 |
 <!-- end results -->
 
 Both exits are set by the output switch across VOUT - VDD, so the proposed
 exit shows in the chain that it leaves. In standby its stage devices see 1.8
 to 2.2 V with every stage output at VDD, where the conventional exit leaves
-the outputs 1.8 to 2.6 V above VDD and its devices at 3.0 to 3.3 V. Through
-the exit itself the stages see 0.37 and 0.49 V less than with PDIS high at
-tt and ss_cold, but 0.23 V more at ff_hot, where the figure is set by the
-stage-4 ladder NMOS that pulls the switch gates down (MNE), a device that
-only the proposed exit drives.
+the outputs 1.9 to 2.6 V above VDD and its devices at 2.9 to 3.3 V. Through
+the exit itself the stages see 0.37, 0.49 and 0.13 V less than with PDIS
+high at tt, ss_cold and ff_hot.
 
 The second table gives every row of the specification at the three
 corners, the worst value at each, with the mismatch samples at tt folded
 into the tt column, and what it was simulated on.
 
 <!-- results: spec -->
-From the sign-off of 54916eb.
+From the sign-off of bd72a91.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |------|------|------|------|------|------|------|
 | regulation_typical | Mean VOUT over the regulated window, typical corner | 5.76 to 6.24 V | 6.007 | - | - | extracted core, schematic blocks |
-| vout_mean | Mean VOUT over the regulated window, 10 uA and 50 pF | 5.76 to 6.24 V | 6.007 | 5.999 | 5.996 | extracted core, schematic blocks |
-| ripple | VOUT ripple, peak to peak, over the regulated window | <= 200 mV | 65.73 | 50.62 | 61.53 | extracted core, schematic blocks |
-| t_settle | Enable to VOUT entering 5.76 to 6.24 V | <= 15 us | 5.014 | 7.863 | 3.56 | extracted core, schematic blocks |
-| stress | Largest voltage between any two terminals of any 5 V device, enable to standby | <= 5.5 V | 4.247 | 4.404 | 4.23 | extracted core, schematic blocks |
-| t_discharge | Disable to VOUT within 0.2 V of VDD | <= 3 us | 0.677 | 0.7343 | 0.653 | extracted core, schematic blocks |
-| supply_current | Supply current while regulating, typical, 1.8 V, 27 C | <= 250 uA | 93.35 | - | - | extracted core, schematic blocks |
-| standby_current | Supply current in standby, fast corner, 1.98 V, 85 C | <= 2 uA | - | - | 0.4992 | extracted core, schematic blocks |
-| vout_mean_mismatch | Mean VOUT over mismatch samples, typical corner | 5.76 to 6.24 V | 5.967 | - | - | extracted core, schematic blocks |
-| ripple_mismatch | Ripple over mismatch samples, typical corner | <= 200 mV | 66.57 | - | - | extracted core, schematic blocks |
-| stress_mismatch | Device stress over mismatch samples, typical corner | <= 5.5 V | 4.247 | - | - | extracted core, schematic blocks |
-| model_startup | Model start-up time against the transistors, absolute error | <= 15 % | 3.66 | 1.712 | 3.866 | model against extracted core |
+| vout_mean | Mean VOUT over the regulated window, 10 uA and 50 pF | 5.76 to 6.24 V | 6.007 | 5.998 | 5.996 | extracted core, schematic blocks |
+| ripple | VOUT ripple, peak to peak, over the regulated window | <= 200 mV | 65.64 | 53.22 | 65.66 | extracted core, schematic blocks |
+| t_settle | Enable to VOUT entering 5.76 to 6.24 V | <= 15 us | 5.015 | 7.865 | 3.561 | extracted core, schematic blocks |
+| stress | Largest voltage between any two terminals of any 5 V device, enable to standby | <= 5.5 V | 4.247 | 4.404 | 4.237 | extracted core, schematic blocks |
+| t_discharge | Disable to VOUT within 0.2 V of VDD | <= 3 us | 0.677 | 0.7348 | 0.653 | extracted core, schematic blocks |
+| supply_current | Supply current while regulating, typical, 1.8 V, 27 C | <= 250 uA | 93.56 | - | - | extracted core, schematic blocks |
+| standby_current | Supply current in standby, fast corner, 1.98 V, 85 C | <= 2 uA | - | - | 0.4996 | extracted core, schematic blocks |
+| vout_mean_mismatch | Mean VOUT over mismatch samples, typical corner | 5.76 to 6.24 V | 6.042 | - | - | extracted core, schematic blocks |
+| ripple_mismatch | Ripple over mismatch samples, typical corner | <= 200 mV | 65.72 | - | - | extracted core, schematic blocks |
+| stress_mismatch | Device stress over mismatch samples, typical corner | <= 5.5 V | 4.278 | - | - | extracted core, schematic blocks |
+| model_startup | Model start-up time against the transistors, absolute error | <= 15 % | 3.636 | 1.695 | 3.853 | model against extracted core |
 | sequencer_bench | Self-checking sequencer bench around the rail model, failed checks | <= 0 | 0 | - | - | logic simulation |
 | sequencer_periods | Duty-cycled enable periods run by the sequencer bench | >= 1000 | 1000 | - | - | logic simulation |
 | sequencer_reset | Sequencer outputs unknown after reset in Icarus | <= 0 | 0 | - | - | logic simulation |
 | flow_violations | Routing and antenna violations of the sequencer after the stock flow | <= 0 | 0 | - | - | OpenROAD flow |
 | flow_setup_slack | Worst setup slack, slow and fast corners, 5% derate | >= 0 ns | 3.033 | - | - | OpenROAD flow |
 | flow_hold_slack | Worst hold slack, slow and fast corners, 5% derate | >= 0 ns | 0.1716 | - | - | OpenROAD flow |
-| efficiency (stretch) | Output power over supply power while regulating, typical | >= 25 % | 35.75 | - | - | extracted core, schematic blocks |
-| vout_mean_30ua (stretch) | Mean VOUT at a 30 uA load, typical | 5.76 to 6.24 V | 5.986 | - | - | extracted core, schematic blocks |
-| stress_conventional (stretch) | Device stress with the exit precharge disabled (conventional pump) | printed | 4.344 | 4.485 | 4.172 | extracted core, schematic blocks |
+| efficiency (stretch) | Output power over supply power while regulating, typical | >= 25 % | 35.67 | - | - | extracted core, schematic blocks |
+| vout_mean_30ua (stretch) | Mean VOUT at a 30 uA load, typical | 5.76 to 6.24 V | 5.983 | - | - | extracted core, schematic blocks |
+| stress_conventional (stretch) | Device stress with the exit precharge disabled (conventional pump) | printed | 4.344 | 4.489 | 4.205 | extracted core, schematic blocks |
 <!-- end results -->
 
 The rail, re-enable, reset, stage, pump and model benches hold the drawn
@@ -110,12 +108,14 @@ corner. The rail model's start-up came within 1.7 to 3.9% of the
 transistors, the sequencer bench ran 1,000 enable periods on the RTL and
 on the gate netlist with no failed check, the flow's final netlist showed
 no unknown output after reset, and the flow closed with no violation,
-3.03 ns of setup slack and 0.17 ns of hold slack. The design's own rows that
-are not met are the forward-bias rows of the five benches that hold the
-pump core. The stages' bootstrapped nodes run 1.15 to 1.26 V beyond their
-wells at every clock edge, and three recorded attempts (design note 5.14)
-did not bring them below 0.99 V. They stand on signoff/pending with those
-figures.
+3.03 ns of setup slack and 0.17 ns of hold slack. With PUMP swept 3 ns
+about both PCLK edges, the clock driver kept its phases 1.68 ns or more
+apart at 10% of VDD, and neither it nor the rail ever had both phases above
+VDD/2 together. The design's own rows that are not met are the forward-bias
+rows of the five benches that hold the pump core. The stages' bootstrapped
+nodes run 1.15 to 1.25 V beyond their wells at every clock edge, and three
+recorded attempts (design note 5.14) did not bring them below 0.99 V. They
+stand on signoff/pending with the figures of the sign-off of 54916eb.
 
 The four planted faults were caught. The pump core without its pair-well
 guard ring fails drc in signoff/nb_pump.toml, the clock driver's
@@ -126,12 +126,15 @@ benches were last run at the four crossed corners on be54ea1 (design note
 7.2), where the comparator's current at the two slow crossings (14.29 and
 13.38 uA against its 12 uA share at tt) stays listed.
 
-The whole `make test` of 54916eb took 24.6 minutes (1473 s) on eight cores
-here, with nothing beside it (design note 6.12). The commits after it
-change only the documents, the header of the generated model parameters
-(the same values, now named after that run), signoff/pending and the
-datasheet and plot scripts, and CI was not run on them again. Every open
-item, with its reason, is on signoff/pending.
+The whole `make test` of bd72a91 on a clean clone took 39.1 minutes
+(2347 s) on eight cores here, with nothing else running but a short
+package install. Its rail and block runs took 1.4 to 1.8 times as long as
+the same decks in the sign-off of 54916eb (design note 6.12), and the
+clock driver bench now takes about 2.5 minutes a corner for its PUMP sweep,
+against 0.4 minutes before. The model parameters are still those of the
+sign-off of 54916eb. The commits after bd72a91 change only the documents
+and the generated tables and curves, and CI was not run on them again.
+Every open item, with its reason, is on signoff/pending.
 
 ## 3 Use
 
